@@ -1,0 +1,48 @@
+# Rancap build
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+BENCHES := ota stability frontend gain inl offset offset_unequal wake powerdown active noise ota_cm vref bias
+
+.PHONY: all rtl test typical signoff chain clean
+
+all: rtl
+
+$(VENV)/ready:
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "numpy>=1.26" "pytest>=7"
+	touch $@
+
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer_gates.spice
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+build/rtl/stdcell_typ.lib: $(STDCELL_LIB)
+	mkdir -p build/rtl
+	cp $< $@
+
+build/rtl/sequencer_gates.json: rtl/sequencer.sv scripts/synth_sequencer.ys build/rtl/stdcell_typ.lib
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log scripts/synth_sequencer.ys
+
+build/rtl/sequencer_gates.spice: build/rtl/sequencer_gates.json scripts/netlist_spice.py $(VENV)/ready
+	$(PYTHON) scripts/netlist_spice.py $< $(STDCELL_SPICE) $@
+
+test: rtl $(VENV)/ready
+	$(PYTHON) -m pytest -v
+
+typical: rtl
+	@for bench in $(BENCHES); do signoff sim signoff/rancap.toml $$bench --corner tt || exit 1; done
+
+signoff: rtl
+	signoff run signoff/rancap.toml
+
+# The whole chain over one filter time constant takes hours of CPU time per corner, so it runs here, not in CI.
+chain: rtl
+	signoff sim benches/long.toml chain --corner $(or $(CORNER),tt)
+
+clean:
+	rm -rf build

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Front-end noise from .noise in each phase, folded by the model."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from rancap_model import noise  # noqa: E402
+
+C_INPUT = 13e-12        # input node: 10 pF pin, sensor, C_R, C_A and the OTA gate
+C_FEEDBACK = 1e-12
+C_FILTER = 0.25e-12
+GAIN_V_PER_PF = 3.0
+FILTER_UPDATE_HZ = 125e3
+BAND_HZ = 200.0
+F_LOW = 1e3             # autozero and chopper remove what lies below the sample rate's reach
+
+PHASES = {
+    "reset": {"on": ["p1", "pa", "paz", "prst"], "output": "v(inp,inn)", "feedback": False},
+    "amplify": {"on": ["p2", "pa", "pamp"], "output": "v(feoutp,feoutn)", "feedback": True},
+}
+SWITCHES = ["p1", "p2", "pa", "pb", "paz", "prst", "pamp"]
+
+
+def deck_text(phase, header, netlist):
+    setting = PHASES[phase]
+    lines = [f"Rancap front-end noise in the {phase} phase",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'circuits' / 'frontend.spice'}",
+             "xfe inp inn exc feoutp feoutn vex vmid ibias p1 p1b p2 p2b pa pab pb pbb"
+             " paz pazb prst prstb pamp pampb pd pdb avdd 0 frontend",
+             "vavdd avdd 0 {vdd}", "vvex vex 0 dc {vex} ac 1", "vvmid vmid 0 {vex/2}",
+             "iibias avdd ibias 10u", "vpd pd 0 0", "vpdb pdb 0 {vdd}",
+             "c1 exc inp 1p", "c2 exc inn 1p", "cpp inp 0 10p", "cpn inn 0 10p",
+             "cfp feoutp 0 1.25p", "cfn feoutn 0 1.25p"]
+
+    # hold every switch in its phase state
+    for name in SWITCHES:
+        high = name in setting["on"]
+        lines.append(f"v{name} {name} 0 {{{'vdd' if high else 0}}}")
+        lines.append(f"v{name}b {name}b 0 {{{0 if high else 'vdd'}}}")
+
+    # give the floating input nodes a DC path that the autozero would give
+    if setting["feedback"]:
+        lines += ["rdcp feoutp inp 1e12", "rdcn feoutn inn 1e12"]
+
+    lines += [".control", "set num_threads=1",
+              f"noise {setting['output']} vvex dec 20 100 10g",
+              "setplot noise1", "wrdata spectrum.txt onoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit_text():
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    names = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    missing = [name for name in names if not (osdi / name).is_file()]
+    if missing:
+        raise FileNotFoundError(f"kit OSDI models missing: {missing}")
+    return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in names)
+
+
+def run_phase(phase, folder, header, netlist):
+    deck = folder / f"noise_{phase}.sp"
+    deck.write_text(deck_text(phase, header, netlist))
+    (folder / "spectrum.txt").unlink(missing_ok=True)
+    print(f"running .noise in the {phase} phase", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                            capture_output=True, text=True, timeout=1800)
+    (folder / f"noise_{phase}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / "spectrum.txt").is_file():
+        raise RuntimeError(f"ngspice failed in the {phase} phase; see noise_{phase}.log")
+    data = np.loadtxt(folder / "spectrum.txt")
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise RuntimeError(f"no spectrum written in the {phase} phase")
+    frequency, density = data[:, 0], data[:, 1] ** 2
+    return noise.integrate_density(frequency, density, F_LOW)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    (folder / ".spiceinit").write_text(spiceinit_text())
+
+    reset = run_phase("reset", folder, header, netlist)
+    amplify = run_phase("amplify", folder, header, netlist)
+
+    # fold one sample per filter update into the band
+    frontend = noise.frontend_sample_variance(reset, amplify, C_INPUT, C_FEEDBACK)
+    filter_ktc = noise.filter_ktc_variance(C_FILTER, C_FILTER, temperature)
+    in_band = (frontend + filter_ktc) * noise.in_band_fraction(FILTER_UPDATE_HZ, BAND_HZ)
+
+    print(f"reset_noise_uv = {np.sqrt(reset) * 1e6:.4g}")
+    print(f"amplify_noise_uv = {np.sqrt(amplify) * 1e6:.4g}")
+    print(f"frontend_sample_noise_uv = {np.sqrt(frontend) * 1e6:.4g}")
+    print(f"filter_ktc_noise_uv = {np.sqrt(filter_ktc) * 1e6:.4g}")
+    print(f"input_noise_af = {noise.input_referred_af(in_band, GAIN_V_PER_PF):.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,221 @@
+* Loop gain of the front end and filter OTAs
+
+* front-end core in one phase, loops broken at the OTA gates and at vcmc
+.subckt fe_loop avdd vmid p1 p1b p2 p2b cpar=10p
+ibias 0 ibias 10u
+ribias ibias 0 100meg
+xota gp gn outp outn vcmcota vbcm ibias 0 avdd avdd 0 ota_fc
+
+* differential break
+vbrp gp inp dc 0 ac 0.5
+vbrn gn inn dc 0 ac 0.5 180
+ibrp 0 gp dc 0 ac 0
+ibrn 0 gn dc 0 ac 0 180
+
+* common-mode break
+vbrc vcmcota island dc 0 ac 1
+ibrc 0 vcmcota dc 0 ac 0
+
+* input nodes
+cparp inp 0 {cpar}
+cparn inn 0 {cpar}
+xcrp inp 0 cap_cmim w=25.82u l=25.82u
+xcrn inn 0 cap_cmim w=25.82u l=25.82u
+
+* feedback capacitors and their phase switches
+xcap inn platep cap_cmim w=25.82u l=25.82u
+xcan inp platen cap_cmim w=25.82u l=25.82u
+xsap platep outp p2 p2b avdd 0 tg_small
+xsan platen outn p2 p2b avdd 0 tg_small
+xsrp platep vmid p1 p1b avdd 0 tg_small
+xsrn platen vmid p1 p1b avdd 0 tg_small
+
+* autozero switches
+xazp outp inn p1 p1b avdd 0 tg_small
+xazn outn inp p1 p1b avdd 0 tg_small
+
+* filter sampling capacitor and pin load
+xc1p outp vmid cap_cmim w=12.91u l=12.91u
+xc1n outn vmid cap_cmim w=12.91u l=12.91u
+cpinp outp 0 1p
+cpinn outn 0 1p
+
+* cmfb on the input nodes, refreshed in phase 2
+xcmfb inp inn island vmid vbcm p1 p1b p2 p2b avdd 0 cmfb_sc
+
+* DC operating point: 1 TH inductors, open above 1 Hz, tie each output to its feedback input and the CMFB island to the level its refresh sets
+lfbp outp inn 1e12
+lfbn outn inp 1e12
+bisland islanddc 0 v = v(vbcm) + 0.5*(v(inp) + v(inn)) - v(vmid)
+lisland islanddc island 1e12
+.ends fe_loop
+
+* filter OTA as a damped integrator, CMFB on its outputs in the sensing state
+.subckt lpf_loop avdd vmid
+ibias 0 ibias 2.5u
+ribias ibias 0 400meg
+xota gp gn outp outn vcmcota vbcm ibias 0 avdd avdd 0 ota_fc
+
+* differential break
+vbrp gp inp dc 0 ac 0.5
+vbrn gn inn dc 0 ac 0.5 180
+ibrp 0 gp dc 0 ac 0
+ibrn 0 gn dc 0 ac 0 180
+
+* common-mode break
+vbrc vcmcota island dc 0 ac 1
+ibrc 0 vcmcota dc 0 ac 0
+
+* C3 feedback, C1 and C2 at the inputs, 5 pF load
+xc3p outp inn cap_cmim w=129.1u l=129.1u
+xc3n outn inp cap_cmim w=129.1u l=129.1u
+xc1p inp vmid cap_cmim w=12.91u l=12.91u
+xc1n inn vmid cap_cmim w=12.91u l=12.91u
+xc2p inp vmid cap_cmim w=12.91u l=12.91u
+xc2n inn vmid cap_cmim w=12.91u l=12.91u
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+xcmfb outp outn island vmid vbcm avdd 0 0 avdd avdd 0 cmfb_sc
+
+* DC operating point, as in fe_loop
+lfbp outp inn 1e12
+lfbn outn inp 1e12
+bisland islanddc 0 v = v(vbcm) + 0.5*(v(outp) + v(outn)) - v(vmid)
+lisland islanddc island 1e12
+.ends lpf_loop
+
+* supplies and references
+* VMID buffer loop, its feedback tap scaled to about 50 Mohm
+* The loop closes inside vref, so the tap is opened there. DC closes through 1 GH
+* and the AC drive comes through 1 F.
+.subckt vmid_loop p1 p1b p2 p2b cexc=10p
+vsup sup 0 {vdd}
+rsup sup avdd 10
+csup avdd 0 1n
+vexs exsrc 0 {vex}
+rex exsrc vexpin 10
+cex vexpin 0 1n
+vbench bench 0 3.3
+ibias bench ibias 10u
+rbias bench ibias 100meg
+xbias ibias ife ilpf ivmid 0 avdd avdd 0 bias_gen
+vfe ife 0 1.0
+vlpf ilpf 0 1.0
+xvref vexpin vmid ivmid 0 avdd avdd 0 vref tapscale=1000
+lbreak vmid xvref.fb 1g
+cinject inject xvref.fb 1
+vinject inject 0 dc 0 ac 1
+
+* load of one sample: EXC with sensor and parasitic, both reference capacitors
+xexc1 exc vexpin p1 p1b avdd 0 tg_wide
+xexc2 exc vmid p2 p2b avdd 0 tg_wide
+vinput input 0 1.5
+csense exc input 2p
+cpar exc 0 {cexc}
+xcrp input crp cap_cmim w=25.77u l=25.77u
+xcrn input crn cap_cmim w=25.77u l=25.77u
+xrp1 crp 0 p1 p1b avdd 0 tg_wide
+xrp2 crp vmid p2 p2b avdd 0 tg_wide
+xrn1 crn 0 p1 p1b avdd 0 tg_wide
+xrn2 crn vmid p2 p2b avdd 0 tg_wide
+.ends vmid_loop
+
+vsupply avdd_src 0 {vdd}
+rsupply avdd_src avdd 10
+csupply avdd 0 1n
+vmidsrc vmid_src 0 {vex/2}
+rmid vmid_src vmid 10
+cmid vmid 0 1n
+vhigh high 0 {vdd}
+vlow low 0 0
+
+* phase 1 (reset) and phase 2 (amplification) at 10 pF and 2 pF
+xp1big avdd vmid high low low high fe_loop cpar=10p
+xp1small avdd vmid high low low high fe_loop cpar=2p
+xp2big avdd vmid low high high low fe_loop cpar=10p
+xp2small avdd vmid low high high low fe_loop cpar=2p
+xlpf avdd vmid lpf_loop
+xvm2big low high high low vmid_loop cexc=10p
+xvm2small low high high low vmid_loop cexc=1f
+xvm1 high low low high vmid_loop cexc=10p
+
+.control
+set num_threads=1
+save all
+op
+
+* voltage injection at every break
+* Each break has a series voltage source and a shunt current source, and the two
+* runs are combined as Middlebrook's T = (Tv Ti - 1) / (Tv + Ti + 2).
+ac dec 40 100 1g
+foreach loop xp1big xp1small xp2big xp2small xlpf
+  let tvd_{$loop} = -(v({$loop}.inp) - v({$loop}.inn)) / (v({$loop}.gp) - v({$loop}.gn))
+  let tvc_{$loop} = -v({$loop}.island) / v({$loop}.vcmcota)
+end
+set voltplot = $curplot
+
+* VMID buffer loops, voltage injection only
+foreach loop xvm2big xvm2small xvm1
+  let tvm = -v({$loop}.vmid) / v({$loop}.xvref.fb)
+  let tvmmag = mag(tvm)
+  let tvmph = 180 / pi * cph(tvm)
+  let ugfv = 0
+  let phv = -1000
+  meas ac ugfv find frequency when tvmmag=1 cross=last
+  meas ac phv find tvmph when tvmmag=1 cross=last
+  let pmv = 180 + phv
+  let ugfv_mhz = ugfv / 1e6
+  echo "diff_pm_deg = $&pmv"
+  echo "ugf_vmid_{$loop}_mhz = $&ugfv_mhz"
+end
+setplot $voltplot
+
+* current injection at every break
+foreach loop xp1big xp1small xp2big xp2small xlpf
+  alter @v.{$loop}.vbrp[acmag] = 0
+  alter @v.{$loop}.vbrn[acmag] = 0
+  alter @v.{$loop}.vbrc[acmag] = 0
+  alter @i.{$loop}.ibrp[acmag] = 0.5
+  alter @i.{$loop}.ibrn[acmag] = 0.5
+  alter @i.{$loop}.ibrc[acmag] = 1
+end
+ac dec 40 100 1g
+
+* combine both injections and read the margins
+* A failed measure leaves the sentinels, which print as a negative margin.
+foreach loop xp1big xp1small xp2big xp2small xlpf
+  let isd = i(v.{$loop}.vbrp) - i(v.{$loop}.vbrn)
+  let tid = isd / (1 - isd)
+  let isc = i(v.{$loop}.vbrc)
+  let tic = isc / (1 - isc)
+  let tvd = {$voltplot}.tvd_{$loop}
+  let tvc = {$voltplot}.tvc_{$loop}
+  let td = (tvd * tid - 1) / (tvd + tid + 2)
+  let tc = (tvc * tic - 1) / (tvc + tic + 2)
+  let tdmag = mag(td)
+  let tcmag = mag(tc)
+  let tdph = 180 / pi * cph(td)
+  let tcph = 180 / pi * cph(tc)
+  let ugfd = 0
+  let phd = -1000
+  let ugfc = 0
+  let phc = -1000
+  meas ac ugfd find frequency when tdmag=1 cross=last
+  meas ac phd find tdph when tdmag=1 cross=last
+  meas ac ugfc find frequency when tcmag=1 cross=last
+  meas ac phc find tcph when tcmag=1 cross=last
+  let pmd = 180 + phd
+  let pmc = 180 + phc
+  let ugfd_mhz = ugfd / 1e6
+  let ugfc_mhz = ugfc / 1e6
+  let tdlow = tdmag[0]
+  let tclow = tcmag[0]
+  echo "loop $loop: low-frequency loop gain $&tdlow diff, $&tclow cm"
+  echo "diff_pm_deg = $&pmd"
+  echo "ugf_diff_{$loop}_mhz = $&ugfd_mhz"
+  echo "cm_pm_deg = $&pmc"
+  echo "ugf_cm_{$loop}_mhz = $&ugfc_mhz"
+end
+.endc
+.end

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The architecture of Rancap was reviewed before design work against the
+specification and the locked rows. The table keeps each finding, its
+severity, the fix, and the bench or run that covers it. Findings R1 to R10
+come from the first review of the plan, and S1 and S2 from a second reading
+of it. Both reviews worked by hand calculation, and no simulation was run
+for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Common-mode charge from C_R and the sensor moved the input nodes, so
+       the gain depended on the parasitic (1.1 % between 2 and 10 pF at
+       MIM x1.1).
+     - critical
+     - The front-end CMFB senses the mean of the two input nodes, so the
+       common-mode charge goes into C_A as an output common-mode shift.
+     - ``gain`` bench prints the phase-2 input common-mode step at 2 and
+       10 pF (``input_cm_step_*_mv``); the run with the sensor base at 0.9
+       and 1.1 pF is in the design notes.
+   * - R2
+     - The same charge became offset with unequal pin parasitics (38 fF at
+       2 pF and 10 pF).
+     - major
+     - Fixed with R1. Unequal parasitics are a project row.
+     - ``offset_unequal`` bench, row ``offset_unequal_parasitic``, both
+       orders at every corner.
+   * - R3
+     - VMID as a bare divider node sagged under the net excitation charge.
+     - major
+     - A buffer with MIM decoupling drives VMID.
+     - ``frontend`` and ``wake`` benches print VMID at the end of phase 2.
+   * - R4
+     - The CMFB and VMID were frozen during the wake wait, so the first
+       sample after READY was not settled.
+     - major
+     - Phase 1 and phase 2 run from the release of PDA. AZ holds only the
+       autozero and C_A reset switches.
+     - ``wake`` bench prints the output common-mode error of the first
+       sample and the row ``wake_sample_error``.
+   * - R5
+     - The output swing target lay below full scale at the low MIM corner.
+     - minor
+     - The OTA is held to 70 dB at +/-0.45 V per output at 3.0 V.
+     - ``ota`` bench at every corner; the crossing run at slow, cold and
+       3.0 V comes with the corner work.
+   * - R6
+     - alterparam cannot make a capacitance step inside one transient.
+     - minor
+     - The sensor model switches a bench capacitor pair during phase 1.
+     - ``chain`` bench.
+   * - R7
+     - A configuration of kind models runs no DRC or LVS, so the drawn core
+       would go unchecked.
+     - critical
+     - The drawn core gets a configuration of kind analog of its own.
+     - Comes with the drawn core, listed in signoff/pending.
+   * - R8
+     - A 2 ms whole-chain run at every corner threatened the CI time.
+     - major
+     - The chain row runs over one filter time constant, and a tighter
+       front-end row holds the typical corner.
+     - The README records the CPU time of each bench from a whole CI run.
+   * - R9
+     - The model had no term for the MIM corner or the excitation step.
+     - major
+     - The model takes C_A, C_R, C1 to C3 and the measured VEX - VMID step
+       at each corner.
+     - Comes with the model agreement row, listed in signoff/pending.
+   * - R10
+     - The power-down row left out the sequencer's DVDD current.
+     - major
+     - The powerdown and active benches simulate the synthesised sequencer
+       on the kit's standard-cell transistors.
+     - ``powerdown`` bench prints ``dvdd_current_ua`` on its own.
+   * - S1
+     - The chopped filter OTA puts its offset on OUT as a 62.5 kHz square
+       wave (about ±1 fF for 3 mV of offset), and no row reads OUT under
+       mismatch.
+     - major
+     - Still open. The filter keeps the chopped OTA of the plan in this
+       first cut, and the fix (an autozeroed filter OTA, or averaging the
+       two chop states before the pins) comes with the mismatch work.
+     - Listed in signoff/pending as ``filter_offset_ripple``.
+   * - S2
+     - The mirror plate's parasitic on EXC was neither specified nor
+       simulated, and 5 pF of it would move VMID by about 37 mV in phase 2.
+     - major
+     - The pin table limits EXC to 10 pF besides the sensor, the sensor
+       model carries it, and the VMID buffer sinks the net 15 pC of each
+       phase 2 into 44 pF of MIM decoupling with a class-AB output.
+     - Every front-end and macro bench runs with 10 pF on EXC; the ``vref``
+       bench holds VMID within 2 mV at the end of phase 2 with 12 pF on EXC
+       (row ``vmid_settling``).

@@ -1,0 +1,1 @@
+"""Rancap behavioural model."""
