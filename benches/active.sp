@@ -17,15 +17,15 @@ vpd pd_raw 0 pwl(0 {dvdd} 1.3u {dvdd} 1.302u 0)
 set num_threads=1
 save ready v.xsup.vavdd#branch v.xsup.vdvdd#branch v.xsup.vvex#branch
 
-* average over two whole chop periods after READY
-tran 20n 64u
+* average over one whole chop period after READY
+tran 20n 46u
 let iavdd = -v.xsup.vavdd#branch
 let idvdd = -v.xsup.vdvdd#branch
 let ivex = -v.xsup.vvex#branch
 meas tran ready_rise when v(ready)=0.5 rise=1
-meas tran avdd_avg avg iavdd from=32u to=64u
-meas tran dvdd_avg avg idvdd from=32u to=64u
-meas tran vex_avg avg ivex from=32u to=64u
+meas tran avdd_avg avg iavdd from=30u to=46u
+meas tran dvdd_avg avg idvdd from=30u to=46u
+meas tran vex_avg avg ivex from=30u to=46u
 let total = 1e6 * (avdd_avg + dvdd_avg + vex_avg)
 let dvdd_ua = 1e6 * dvdd_avg
 let avdd_ua = 1e6 * avdd_avg

@@ -74,3 +74,32 @@ delay. The d_cosim input bridge had separate low and high thresholds, so a
 CLK edge from a real buffer passed through the unknown level, and the logic
 counted the steps 0 to X and X to 1 as two rising edges. The bridge now has
 one threshold, and READY rises 24.7 us after PD falls.
+
+Sensor base capacitance
+-----------------------
+
+The gain bench was run once at the typical corner with the sensor's common
+capacitance at 0.9 pF and at 1.1 pF instead of 1 pF (``signoff sim`` of the
+gain bench with ``cbase`` set in the sensor instance), so that the reference
+capacitors no longer cancel the common-mode charge. The results are in the
+table. No design change was needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sensor base
+     - Gain change, 2 to 10 pF
+     - Phase-2 input common-mode step at 10 pF
+     - Phase-2 input common-mode step at 2 pF
+   * - 0.9 pF
+     - 0.113 %
+     - -0.01 mV
+     - 0.17 mV
+   * - 1.0 pF
+     - 0.121 %
+     - -0.17 mV
+     - 0.13 mV
+   * - 1.1 pF
+     - 0.131 %
+     - -0.34 mV
+     - 0.09 mV

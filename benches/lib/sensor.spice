@@ -1,9 +1,9 @@
 * MEMS sensor model
-* C1 = 1 pF + dc and C2 = 1 pF - dc on the stators, cpp and cpn of parasitic,
+* C1 = cbase + dc and C2 = cbase - dc on the stators (cbase is 1 pF), cpp and cpn of parasitic,
 * cexc on the mirror plate
-.subckt mems_sensor exc inp inn
-c1 exc inp {1p + dc}
-c2 exc inn {1p - dc}
+.subckt mems_sensor exc inp inn cbase=1p
+c1 exc inp {cbase + dc}
+c2 exc inn {cbase - dc}
 cpp inp 0 {cpp}
 cpn inn 0 {cpn}
 cex exc 0 {cexc}
@@ -11,9 +11,9 @@ cex exc 0 {cexc}
 
 * Sensor with a step of dstep when v(step) rises, through a bench switch pair
 * Switch during phase 1, while the autozero holds the input nodes.
-.subckt mems_sensor_step exc inp inn step
-c1 exc inp {1p + dc}
-c2 exc inn {1p - dc - dstep}
+.subckt mems_sensor_step exc inp inn step cbase=1p
+c1 exc inp {cbase + dc}
+c2 exc inn {cbase - dc - dstep}
 cpp inp 0 {cpp}
 cpn inn 0 {cpn}
 cex exc 0 {cexc}

@@ -37,7 +37,33 @@ SystemVerilog sequencer wakes the macro from power-down and raises READY.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors, no layout extracted
+yet), from one `signoff run signoff/rancap.toml` of the first commit of this
+work on 2026-12-22, unless the row says otherwise. "Worst" is the worst of
+the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot).
+
+| row | limit | result | where |
+|---|---|---|---|
+| front-end gain, tt | 2.94 to 3.06 V/pF | 2.996 V/pF | tt |
+| front-end gain, every corner | 2.55 to 3.45 V/pF | 2.723 to 3.325 V/pF | the MIM corners move C_A |
+| gain change, 2 to 10 pF | at most 0.5 % | 0.189 % | worst, ff_hot |
+| INL over ±250 fF | at most 0.1 % FS | 0.003 % FS | worst, ss_hot |
+| input noise, 0 to 200 Hz | at most 20 aF | 9.5 aF at tt, 13.1 aF | worst, ff_hot; estimate from .noise folded by the model |
+| residual offset, 3 sigma of 16 samples | at most 4 fF | 0.003 fF | tt, mismatch |
+| offset with 2 and 10 pF on the pins | within ±4 fF | 0.13 fF at tt, 1.03 fF at ff_hot | ss_hot did not finish, see signoff/pending |
+| READY after PD falls | at most 40 µs | 24.7 µs | every corner |
+| first sample after READY | at most 0.1 % FS | 0.0001 % FS | worst, ff_hot |
+| power-down current, 3.6 V, 85 °C | at most 1 µA | 0.59 µA (0.58 µA of it DVDD) | worst, ff_hot |
+| active current | at most 280 µA | 184.5 µA (170.3 µA AVDD, 14.0 µA VEX, 0.18 µA DVDD) | tt, one chop period after READY; rerun with `signoff sim` after the whole run |
+| OTA gain, phase-2 network, 10 pF | at least 66 dB | 79.2 dB | worst, ff_hot |
+| OTA gain-bandwidth | at least 15 MHz | 28.1 MHz | worst, ss_hot |
+| differential phase margin | at least 60° | 66.2° | worst, ss_cold (VMID buffer) |
+| common-mode phase margin | at least 45° | 81.8° | worst, ss_hot |
+| whole chain against a 200 Hz response | at most 3 % FS | not measured in CI | see signoff/pending |
+
+The stretch rows are printed and gate nothing: INL 0.003 % FS meets the
+0.03 % stretch, and noise (9.2 to 13.1 aF) misses the 8 aF stretch at every
+corner.
 
 ## Using the project
 
@@ -72,4 +98,25 @@ Open items, with their measured figures and reasons, are listed in
 
 ## Bench run times
 
-CPU_TABLE
+CPU time of each bench over all its runs in the whole run above, taken from
+the run folders (8 runs at a time on 8 cores). The signoff run took 33
+minutes of wall time.
+
+| bench | runs | CPU time, s | longest run, s |
+|---|---|---|---|
+| inl | 4 | 3419 | 917 |
+| offset | 16 (mismatch at tt) | 3044 | 218 |
+| wake | 4 | 2856 | 738 |
+| gain | 4 | 1391 | 364 |
+| offset_unequal | 4 | 1237 | 337 |
+| active | 1, rerun alone at tt | 604 | 604 |
+| frontend | 4 | 697 | 188 |
+| powerdown | 4 | 272 | 77 |
+| vref | 4 | 59 | 15 |
+| stability | 4 | 34 | 12 |
+| noise | 4 | 15 | 5 |
+| ota_cm | 4 | 9 | 3 |
+| ota, bias | 4 each | 3 each | 1 |
+
+The chain bench (`make chain`) is not in this table, because a single run at
+one corner takes about 3 hours of CPU time (13 s for each simulated microsecond, from the wake bench).
