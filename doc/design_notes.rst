@@ -103,3 +103,17 @@ table. No design change was needed.
      - 0.131 %
      - -0.34 mV
      - 0.09 mV
+
+Operating point of the whole macro
+----------------------------------
+
+The DC operating point of every bench that holds the clock generator, the
+level shifters and the bias together fails in gmin and source stepping, and
+ngspice reaches the start of the transient only through its transient
+fallback, which signoff notes for the gain, inl, offset, offset_unequal,
+frontend and wake benches. Each block alone (bias and reference, front end,
+filter, clock path) converges, and initial conditions on the two CMFB
+control nodes did not help, so the cause is not found yet. The benches
+measure only after the first sample, by which time the autozero has set
+every node, and the first-sample row of the wake bench holds at every
+corner. This stays open for the corner work.

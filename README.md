@@ -78,7 +78,7 @@ SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh machine:
 | `make test` | builds the same, installs pytest in `build/venv` and runs the tests of the model and the measurement scripts |
 
 `make signoff` runs `signoff run signoff/rancap.toml`, every bench at every
-corner of the locked limits, which takes most of an hour on 8 cores. While
+corner of the locked limits, which takes about 35 minutes on 8 cores. While
 you work on one block, run one bench at one corner, for example
 `signoff sim signoff/rancap.toml frontend --corner tt`.
 
