@@ -1,6 +1,6 @@
 * Non-overlapping clocks
 
-* inverter
+* inverter, minimum hv sizes with the pmos twice as wide for equal edges
 .subckt cn_inv a y avdd vss nwidth=0.3u pwidth=0.6u nlength=0.45u plength=0.4u
 xn y a vss vss sg13_hv_nmos w={nwidth} l={nlength}
 xp y a avdd avdd sg13_hv_pmos w={pwidth} l={plength}
@@ -15,7 +15,7 @@ xpa m a avdd avdd sg13_hv_pmos w=1.2u l=0.4u
 xpb y b m avdd sg13_hv_pmos w=1.2u l=0.4u
 .ends cn_nor2
 
-* two-input nand
+* two-input nand, series nmos twice as wide
 .subckt cn_nand2 a b y avdd vss
 xna y a m vss sg13_hv_nmos w=0.6u l=0.45u
 xnb m b vss vss sg13_hv_nmos w=0.6u l=0.45u
@@ -23,8 +23,10 @@ xpa y a avdd avdd sg13_hv_pmos w=0.6u l=0.4u
 xpb y b avdd avdd sg13_hv_pmos w=0.6u l=0.4u
 .ends cn_nand2
 
-* delay of six starved stages, non-inverting
-* 4 um channels give about 1.3 ns a stage at tt with fast edges between stages
+* delay of six stages, non-inverting
+* Five 4 um long stages set the gap and the early lead, about 12 ns at tt and
+* 9 to 13 ns over the corners and the slow-cold 3.6 V crossing, and the last
+* stage restores a fast edge.
 .subckt cn_delay a y avdd vss
 x1 a d1 avdd vss cn_inv nlength=4u plength=4u
 x2 d1 d2 avdd vss cn_inv nlength=4u plength=4u
@@ -35,7 +37,7 @@ x6 d5 y avdd vss cn_inv
 .ends cn_delay
 
 * output pair from an active-low node
-* 1/2 um devices give about 2.5 ns edges into 0.3 pF at ss, -40 C, 3.0 V
+* 1 um and 2 um devices drive up to 0.3 pF of switch gates in a few ns
 .subckt cn_drv n x xb avdd vss
 xtrue n x avdd vss cn_inv nwidth=1u pwidth=2u
 xcomp x xb avdd vss cn_inv nwidth=1u pwidth=2u
@@ -104,6 +106,7 @@ xpd pdn pd pdb avdd vss cn_drv
 .ends clk_nonoverlap
 
 * not (c1 and d1 or az), the autozero phase from the early phase 1
+* nmos series pair and pmos pair twice the minimum, like cn_nand2 and cn_nor2
 .subckt cn_paz c1 d1 az y avdd vss
 xna y c1 m vss sg13_hv_nmos w=0.6u l=0.45u
 xnb m d1 vss vss sg13_hv_nmos w=0.6u l=0.45u

@@ -3,12 +3,13 @@
 + p1 p1b p2 p2b pa pab pb pbb paz pazb prst prstb pamp pampb pd pdb avdd vss
 
 * input chopper
+* Wide gates, because the sensor charge crosses them into up to 12 pF within phase 2.
 xchi1 inp xp pa pab avdd vss tg_wide
 xchi2 inn xn pa pab avdd vss tg_wide
 xchi3 inp xn pb pbb avdd vss tg_wide
 xchi4 inn xp pb pbb avdd vss tg_wide
 
-* excitation
+* excitation, wide for the 2 pF sensor and up to 10 pF on EXC
 xexc1 vex exc p1 p1b avdd vss tg_wide
 xexc2 vmid exc p2 p2b avdd vss tg_wide
 
@@ -30,14 +31,14 @@ xamp2 op fbn pamp pampb avdd vss tg_small
 xrst1 vmid fbp prst prstb avdd vss tg_small
 xrst2 vmid fbn prst prstb avdd vss tg_small
 
-* autozero, unity-gain buffer in phase 1
+* autozero, unity-gain buffer in phase 1, small gates for little injected charge
 xaz1 on xp paz pazb avdd vss tg_small
 xaz2 op xn paz pazb avdd vss tg_small
 
 * common-mode loop on the input nodes
 xcm xp xn vcmc vmid vbcm p1 p1b p2 p2b avdd vss cmfb_sc
 
-* output chopper
+* output chopper, small gates for the 1 pF pin and the filter input
 xcho1 on feoutp pa pab avdd vss tg_small
 xcho2 op feoutn pa pab avdd vss tg_small
 xcho3 op feoutp pb pbb avdd vss tg_small

@@ -45,7 +45,8 @@ xcho4 op outn pb pbb avdd vss tg_small
 xcm outp outn vcmc vmid vbcm p2 p2b p1 p1b avdd vss cmfb_sc
 .ends lpf
 
-* One switched capacitor: sample while ps is high, dump into the summing node while pd is high
+* One switched capacitor: sample while ps is high, dump into the summing node while pt is high
+* Small gates suffice for 0.25 pF within a phase.
 .subckt lpf_branch in ref sum ps psb pt ptb avdd vss
 xs1 in left ps psb avdd vss tg_small
 xs2 ref right ps psb avdd vss tg_small

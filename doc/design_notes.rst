@@ -46,6 +46,12 @@ switched-capacitor nodes, which have no DC path by design, a path for the
 operating point. The shunt leaks 1.5 pA from a 1.5 V node, a charge error far
 below 0.01 % of a sample.
 
+Two runs still stop this way. The active bench, averaged over two chop
+periods, stopped at 62 us in the whole sign-off run, so it now averages one
+whole chop period (30 to 46 us), which the row allows, and reads 184.5 uA.
+The unequal-parasitic offset bench stops at 16 us in its second order at
+ss_hot, and that corner stays on the pending list.
+
 Clock generator run time
 ------------------------
 
@@ -54,7 +60,10 @@ ramps into long-channel inverters cost about 390 time points for every
 microsecond of simulated time, 2.5 s of CPU time per microsecond for the clock
 path alone at the typical corner. The delays are now chains of starved
 inverters with fast edges between stages, which halves the CPU time of the
-clock path, and the gap and lead follow the gate delay of the corner.
+clock path, and the gap and lead follow the gate delay of the corner. A
+20 us run of the clock path alone gave non-overlap gaps and early leads of
+12.0 to 13.6 ns at tt, ss_cold and ff_hot and 9.2 ns at the slow-cold 3.6 V
+crossing, and every chop edge after start-up fell inside phase 1.
 
 Merged sequencer outputs
 ------------------------

@@ -38,8 +38,10 @@ SystemVerilog sequencer wakes the macro from power-down and raises READY.
 ## Results
 
 Every figure below is from the schematic (transistors, no layout extracted
-yet), from one `signoff run signoff/rancap.toml` of the first commit of this
-work on 2026-12-22, unless the row says otherwise. "Worst" is the worst of
+yet), from the `signoff run signoff/rancap.toml` that `.ci/run` made on a
+clean clone of the second commit of this work on 2026-12-22. A run of the
+first commit gave the same figures, except active current, whose bench
+stopped in that run. "Worst" is the worst of
 the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot).
 
 | row | limit | result | where |
@@ -54,7 +56,7 @@ the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot).
 | READY after PD falls | at most 40 µs | 24.7 µs | every corner |
 | first sample after READY | at most 0.1 % FS | 0.0001 % FS | worst, ff_hot |
 | power-down current, 3.6 V, 85 °C | at most 1 µA | 0.59 µA (0.58 µA of it DVDD) | worst, ff_hot |
-| active current | at most 280 µA | 184.5 µA (170.3 µA AVDD, 14.0 µA VEX, 0.18 µA DVDD) | tt, one chop period after READY; rerun with `signoff sim` after the whole run |
+| active current | at most 280 µA | 184.5 µA (170.3 µA AVDD, 14.0 µA VEX, 0.18 µA DVDD) | tt, one chop period after READY |
 | OTA gain, phase-2 network, 10 pF | at least 66 dB | 79.2 dB | worst, ff_hot |
 | OTA gain-bandwidth | at least 15 MHz | 28.1 MHz | worst, ss_hot |
 | differential phase margin | at least 60° | 66.2° | worst, ss_cold (VMID buffer) |
@@ -98,9 +100,9 @@ Open items, with their measured figures and reasons, are listed in
 
 ## Bench run times
 
-CPU time of each bench over all its runs in the whole run above, taken from
-the run folders (8 runs at a time on 8 cores). The signoff run took 33
-minutes of wall time.
+CPU time of each bench over all its runs, taken from the run folders of the
+run of the first commit (8 runs at a time on 8 cores). That run took 33
+minutes of wall time, and the CI run above 32 minutes.
 
 | bench | runs | CPU time, s | longest run, s |
 |---|---|---|---|
@@ -109,7 +111,7 @@ minutes of wall time.
 | wake | 4 | 2856 | 738 |
 | gain | 4 | 1391 | 364 |
 | offset_unequal | 4 | 1237 | 337 |
-| active | 1, rerun alone at tt | 604 | 604 |
+| active | 1, in the CI run (46 us) | 690 | 690 |
 | frontend | 4 | 697 | 188 |
 | powerdown | 4 | 272 | 77 |
 | vref | 4 | 59 | 15 |
