@@ -6,7 +6,7 @@ STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 BENCHES := ota stability frontend gain inl offset offset_unequal wake powerdown active noise ota_cm vref bias
 
-.PHONY: all rtl test typical signoff chain clean
+.PHONY: all rtl test typical signoff chain crossing clean
 
 all: rtl
 
@@ -34,15 +34,27 @@ build/rtl/sequencer_gates.spice: build/rtl/sequencer_gates.json scripts/netlist_
 test: rtl $(VENV)/ready
 	$(PYTHON) -m pytest -v
 
-typical: rtl
+typical: rtl layout
 	@for bench in $(BENCHES); do signoff sim signoff/rancap.toml $$bench --corner tt || exit 1; done
 
-signoff: rtl
+signoff: rtl layout
 	signoff run signoff/rancap.toml
 
 # The whole chain over one filter time constant takes hours of CPU time per corner, so it runs here, not in CI.
 chain: rtl
 	signoff sim benches/long.toml chain --corner $(or $(CORNER),tt)
 
+# Each block's shortest bench at the crossing corners, outside CI
+CROSSING_BENCHES := clock ota stability vref bias frontend
+CROSSING_CORNERS := ss_cold_hv ff_hot_lv ff_hot_rc_high ss_cold_rc_low
+crossing: rtl
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossing.toml $$bench --corner $$corner || exit 1; done; done
+
 clean:
 	rm -rf build
+
+# The front-end core, drawn on the kit's PCells
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_ota_fc.py

@@ -18,7 +18,7 @@ set num_threads=1
 save ready v.xsup.vavdd#branch v.xsup.vdvdd#branch v.xsup.vvex#branch
 
 * average over one whole chop period after READY
-tran 20n 46u
+tran 20n 46u uic
 let iavdd = -v.xsup.vavdd#branch
 let idvdd = -v.xsup.vdvdd#branch
 let ivex = -v.xsup.vvex#branch

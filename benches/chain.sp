@@ -19,7 +19,7 @@ vstep step 0 pwl(0 0 40.3u 0 40.31u 1)
 .control
 set num_threads=1
 save feoutp feoutn outp outn ready
-tran 20n 840u 0 50n
+tran 20n 840u 0 50n uic
 let fed = v(feoutp) - v(feoutn)
 let outd = v(outp) - v(outn)
 meas tran ready_rise when v(ready)=0.5 rise=1

@@ -2,40 +2,44 @@ Rancap front-end gain at +/-250 fF
 .include circuits/frontend.spice
 .include circuits/lpf.spice
 .include circuits/rancap_core.spice
-.include benches/lib/sensor.spice
+.include benches/lib/sensor_stair.spice
 .include benches/lib/supplies.spice
-.include benches/lib/drive.spice
+.include benches/lib/stair_drive.spice
 
-.param dc=250f dstep=0 cpp=10p cpn=10p cexc=10p
+.param dc=-250f dstep=62.5f cpp=10p cpn=10p cexc=10p
 .option method=gear reltol=1e-4 rshunt=1e12
-
 .include benches/lib/frontend_bench.spice
-xsen exc inp inn mems_sensor
+xsen exc inp inn stair mems_sensor_stair
+
+* the whole step from -250 to +250 fF in the phase 1 that starts at 16 us
+vstair stair 0 pwl(0 0 16.3u 0 16.302u 8)
 
 .control
 set num_threads=1
 save feoutp feoutn xdut.vmid
 
-* sample at the end of phase 2: state A at 6 us, state B at 8 us
-tran 20n 8u
+* -250 fF in state A at 14 us and B at 16 us, +250 fF in A at 18 and 22 us
+* and in B at 20 and 24 us
+echo "frontend: transient to 24 us"
+tran 20n 24u uic
 let fed = v(feoutp) - v(feoutn)
-meas tran b_pos find fed at=7.97u
-meas tran a_pos find fed at=5.97u
-meas tran vmid_end find v(xdut.vmid) at=5.97u
-set bp = "$&b_pos"
-set ap = "$&a_pos"
-set vm = "$&vmid_end"
+meas tran a_neg find fed at=13.97u
+meas tran b_neg find fed at=15.97u
+meas tran a_early find fed at=17.97u
+meas tran b_early find fed at=19.97u
+meas tran a_late find fed at=21.97u
+meas tran b_late find fed at=23.97u
+meas tran vmid_end find v(xdut.vmid) at=23.97u
 
-alterparam dc=-250f
-reset
-tran 20n 8u
-let fed = v(feoutp) - v(feoutn)
-meas tran b_neg find fed at=7.97u
-meas tran a_neg find fed at=5.97u
+* drift between two samples of the same state and input
+let drift_a = 1e6 * abs(a_late - a_early)
+let drift_b = 1e6 * abs(b_late - b_early)
+echo "sample_drift_uv = $&drift_a"
+echo "sample_drift_uv = $&drift_b"
 
-let gain_a = ($ap - a_neg) / 0.5
-let gain_b = ($bp - b_neg) / 0.5
-let vmid_end = ($vm)
+* gain from both signs in each chop state
+let gain_a = (a_late - a_neg) / 0.5
+let gain_b = (b_late - b_neg) / 0.5
 echo "gain_v_per_pf = $&gain_a"
 echo "gain_v_per_pf = $&gain_b"
 echo "vmid_v = $&vmid_end"

@@ -2,69 +2,64 @@ Rancap front-end gain change between 2 pF and 10 pF parasitic
 .include circuits/frontend.spice
 .include circuits/lpf.spice
 .include circuits/rancap_core.spice
-.include benches/lib/sensor.spice
+.include benches/lib/sensor_stair.spice
 .include benches/lib/supplies.spice
-.include benches/lib/drive.spice
+.include benches/lib/stair_drive.spice
 
-.param dc=250f dstep=0 cpp=10p cpn=10p cexc=10p
+.param dc=-250f dstep=62.5f cpp=10p cpn=10p cexc=10p
 .option method=gear reltol=1e-4 rshunt=1e12
 .include benches/lib/frontend_bench.spice
-xsen exc inp inn mems_sensor
+xsen exc inp inn stair mems_sensor_stair
+
+* the whole step from -250 to +250 fF in the phase 1 that starts at 16 us
+vstair stair 0 pwl(0 0 16.3u 0 16.302u 8)
 
 .control
 set num_threads=1
 save feoutp feoutn xdut.xfe.xp xdut.xfe.xn
 
-* 10 pF, both signs; each sample at the end of phase 2 of both chop states
-tran 20n 8u
-let fed = v(feoutp) - v(feoutn)
-let vcm = (v(xdut.xfe.xp) + v(xdut.xfe.xn)) / 2
-meas tran b10p find fed at=7.97u
-meas tran a10p find fed at=5.97u
-meas tran cm10_p1 find vcm at=4.97u
-meas tran cm10_p2 find vcm at=5.97u
-set b10p = "$&b10p"
-set a10p = "$&a10p"
-set cm10_p1 = "$&cm10_p1"
-set cm10_p2 = "$&cm10_p2"
-alterparam dc=-250f
-reset
-tran 20n 8u
-let fed = v(feoutp) - v(feoutn)
-meas tran b10n find fed at=7.97u
-meas tran a10n find fed at=5.97u
-set b10n = "$&b10n"
-set a10n = "$&a10n"
+* one run at 10 pF and one at 2 pF on each input and on EXC
+* Each run reads -250 fF in state A at 14 us and B at 16 us, +250 fF in A at
+* 18 us and B at 20 us, and the settling over the last 100 ns of each sample.
+foreach par 10 2
+  let cap = $par * 1e-12
+  alterparam cpp=$&cap
+  alterparam cpn=$&cap
+  alterparam cexc=$&cap
+  reset
+  echo "gain: $par pF, transient to 20 us"
+  tran 20n 20u uic
+  let fed = v(feoutp) - v(feoutn)
+  let vcm = (v(xdut.xfe.xp) + v(xdut.xfe.xn)) / 2
+  let total = 0
+  foreach instant 13.97 15.97 17.97 19.97
+    let at_sample = $instant * 1e-6
+    let at_before = at_sample - 100e-9
+    meas tran sample find fed at=$&at_sample
+    meas tran before find fed at=$&at_before
+    let settle = 1e6 * abs(sample - before)
+    echo "settle_uv = $&settle"
+    if $instant < 17
+      let total = total - sample
+    else
+      let total = total + sample
+    end
+  end
+  set gain{$par} = "$&total"
 
-* 2 pF, both signs
-alterparam cpp=2p
-alterparam cpn=2p
-alterparam dc=250f
-reset
-tran 20n 8u
-let fed = v(feoutp) - v(feoutn)
-let vcm = (v(xdut.xfe.xp) + v(xdut.xfe.xn)) / 2
-meas tran b2p find fed at=7.97u
-meas tran a2p find fed at=5.97u
-meas tran cm2_p1 find vcm at=4.97u
-meas tran cm2_p2 find vcm at=5.97u
-set b2p = "$&b2p"
-set a2p = "$&a2p"
-set cm2_p1 = "$&cm2_p1"
-set cm2_p2 = "$&cm2_p2"
-alterparam dc=-250f
-reset
-tran 20n 8u
-let fed = v(feoutp) - v(feoutn)
-meas tran b2n find fed at=7.97u
-meas tran a2n find fed at=5.97u
+  * input common-mode step over phase 2 at -250 fF
+  meas tran cm_phase1 find vcm at=12.97u
+  meas tran cm_phase2 find vcm at=13.97u
+  let step = 1000 * (cm_phase2 - cm_phase1)
+  set step{$par} = "$&step"
+end
 
 * gain over both chop states, change against 10 pF
-let g10 = ($a10p - ($a10n) + ($b10p) - ($b10n)) / 1.0
-let g2 = ($a2p - a2n + ($b2p) - b2n) / 1.0
+let g10 = $gain10
+let g2 = $gain2
 let change = 100 * abs(g2 - g10) / g10
-let step10 = 1000 * ($cm10_p2 - ($cm10_p1))
-let step2 = 1000 * ($cm2_p2 - ($cm2_p1))
+let step10 = $step10
+let step2 = $step2
 echo "gain_10p_v_per_pf = $&g10"
 echo "gain_2p_v_per_pf = $&g2"
 echo "change_pct = $&change"

@@ -1,52 +1,78 @@
-Rancap front-end end-point INL over +/-250 fF at 10 pF parasitic
+Rancap front-end and filter end-point INL over +/-250 fF at 10 pF parasitic
 .include circuits/frontend.spice
 .include circuits/lpf.spice
 .include circuits/rancap_core.spice
-.include benches/lib/sensor.spice
+.include benches/lib/sensor_stair.spice
 .include benches/lib/supplies.spice
-.include benches/lib/drive.spice
+.include benches/lib/stair_drive.spice
 
-.param dc=0 dstep=0 cpp=10p cpn=10p cexc=10p
+.param dc=-250f dstep=125f cpp=10p cpn=10p cexc=10p
 .option method=gear reltol=1e-4 rshunt=1e12
 .include benches/lib/frontend_bench.spice
-xsen exc inp inn mems_sensor
+xsen exc inp inn stair mems_sensor_stair
+
+* one capacitance step in each phase 1 after a pair of samples, from 16.3 us
+* Level k is read in state A at 13.97 + 4k us and in state B 2 us later.
+vstair stair 0 pwl(0 0 16.3u 0 16.302u 1 20.3u 1 20.302u 2 24.3u 2 24.302u 3
++ 28.3u 3 28.302u 4)
 
 .control
 set num_threads=1
-save feoutp feoutn
+save feoutp feoutn xdut.pa2 xdut.pa2e xdut.pb2 xdut.pb2e
+save xdut.xlpf.xin1.left xdut.xlpf.xin1.right xdut.xlpf.xin3.left xdut.xlpf.xin3.right
+save xdut.xlpf.xin2.left xdut.xlpf.xin2.right xdut.xlpf.xin4.left xdut.xlpf.xin4.right
 
-* sweep nine values, output averaged over both chop states
-foreach index 0 1 2 3 4 5 6 7 8
-  let value = -250e-15 + ($index) * 62.5e-15
-  alterparam dc=$&value
-  reset
-  tran 20n 8u
-  let fed = v(feoutp) - v(feoutn)
-  let state_a = 1e30
-  let state_b = 1e30
-  meas tran state_b find fed at=7.97u
-  meas tran state_a find fed at=5.97u
-  let value_out = (state_a + state_b) / 2
-  set out{$index} = "$&value_out"
+* five levels in one run, from the supply ramp
+echo "inl: transient to 32.05 us"
+tran 20n 32.05u uic
+let fed = v(feoutp) - v(feoutn)
+let held_a = (v(xdut.xlpf.xin1.left) - v(xdut.xlpf.xin1.right)) - (v(xdut.xlpf.xin3.left) - v(xdut.xlpf.xin3.right))
+let held_b = (v(xdut.xlpf.xin2.left) - v(xdut.xlpf.xin2.right)) - (v(xdut.xlpf.xin4.left) - v(xdut.xlpf.xin4.right))
+
+* read FEOUT at the end of phase 2 and the filter 8 ns after the CLK edge
+* By then the bottom-plate switch of the sampling branch is open and its
+* input switch still closed, so the charge is frozen with the top plate on
+* FEOUT. The bench checks both gates at each read.
+let outputs = vector(5)
+let held = vector(5)
+let gates_ok = 1
+foreach index 0 1 2 3 4
+  let time_a = 13.97e-6 + 4e-6 * $index
+  let time_b = time_a + 2e-6
+  let read_a = time_a + 38e-9
+  let read_b = time_b + 38e-9
+  meas tran out_a find fed at=$&time_a
+  meas tran out_b find fed at=$&time_b
+  meas tran cap_a find held_a at=$&read_a
+  meas tran cap_b find held_b at=$&read_b
+  meas tran early_a find v(xdut.pa2e) at=$&read_a
+  meas tran early_b find v(xdut.pb2e) at=$&read_b
+  meas tran input_a find v(xdut.pa2) at=$&read_a
+  meas tran input_b find v(xdut.pb2) at=$&read_b
+  if early_a > 0.3 | early_b > 0.3 | input_a < 2.5 | input_b < 2.5
+    let gates_ok = 0
+  end
+  let level_out = (out_a + out_b) / 2
+  let level_held = (cap_a + cap_b) / 2
+  let outputs[$index] = level_out
+  let held[$index] = level_held
+  echo "inl: level $index, FEOUT $&level_out V, held $&level_held V"
 end
 
 * deviation from the end-point line, in percent of 0.75 V
-let slope = ($out8 - ($out0)) / 8
-let outputs = vector(9)
-let outputs[0] = ($out0)
-let outputs[1] = ($out1)
-let outputs[2] = ($out2)
-let outputs[3] = ($out3)
-let outputs[4] = ($out4)
-let outputs[5] = ($out5)
-let outputs[6] = ($out6)
-let outputs[7] = ($out7)
-let outputs[8] = ($out8)
-let line = ($out0) + slope * vector(9)
-let worst = vecmax(abs(outputs - line))
-let inl = 100 * worst / 0.75
-let span = ($out8) - ($out0)
+let line = outputs[0] + (outputs[4] - outputs[0]) / 4 * vector(5)
+let inl = 100 * vecmax(abs(outputs - line)) / 0.75
+let held_line = held[0] + (held[4] - held[0]) / 4 * vector(5)
+let filter_inl = 100 * vecmax(abs(held - held_line)) / 0.75
+if gates_ok = 0
+  echo "inl: the filter's bottom-plate switch was not open, or its input switch not closed, at a read"
+  let filter_inl = 100
+end
+let span = outputs[4] - outputs[0]
+let held_gain = (held[4] - held[0]) / 0.5
 echo "inl_pct_fs = $&inl"
+echo "filter_inl_pct_fs = $&filter_inl"
 echo "span_v = $&span"
+echo "held_gain_v_per_pf = $&held_gain"
 .endc
 .end

@@ -4,7 +4,7 @@ Rancap front-end offset at zero input
 .include circuits/rancap_core.spice
 .include benches/lib/sensor.spice
 .include benches/lib/supplies.spice
-.include benches/lib/drive.spice
+.include benches/lib/stair_drive.spice
 
 .param dc=0 dstep=0 cpp=10p cpn=10p cexc=10p
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -15,23 +15,18 @@ xsen exc inp inn mems_sensor
 set num_threads=1
 save feoutp feoutn
 
-* average four samples of each chop state, 8 to 22 us
-tran 20n 22u
+* read state A at 14 us and state B at 16 us, the end of phase 2
+tran 20n 16u uic
 let fed = v(feoutp) - v(feoutn)
-let total = 0
-let n = 0
-let t = 7.97e-6
-while n < 8
-  let sample = 1e30
-  meas tran sample find fed at=$&t
-  let total = total + sample
-  let t = t + 2e-6
-  let n = n + 1
-end
+meas tran state_a find fed at=13.97u
+meas tran state_b find fed at=15.97u
 
-* refer to the input with the nominal 3.0 V/pF
-let mean_v = total / 8
-let offset = 1000 * mean_v / 3.0
+* refer each state and their mean to the input with the nominal 3.0 V/pF
+let offset_a = 1000 * state_a / 3.0
+let offset_b = 1000 * state_b / 3.0
+let offset = (offset_a + offset_b) / 2
+echo "offset_a_ff = $&offset_a"
+echo "offset_b_ff = $&offset_b"
 echo "offset_ff = $&offset"
 .endc
 .end

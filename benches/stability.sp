@@ -140,6 +140,10 @@ xvm2big low high high low vmid_loop cexc=10p
 xvm2small low high high low vmid_loop cexc=1f
 xvm1 high low low high vmid_loop cexc=10p
 
+* A 1 Tohm shunt on every node gives the operating point of the extracted
+* core a path, which it needs with Magic's device order.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save all

@@ -35,19 +35,19 @@ vp2 p2 0 pulse(0 {vdd} 1020n 2n 2n 958n 2u)
 vp2b p2b 0 pulse({vdd} 0 1020n 2n 2n 958n 2u)
 
 * Excitation node, sensor to the held input nodes plus parasitic
-xexc1 exc vexpin p1 p1b avdd 0 tg_wide
-xexc2 exc vmid p2 p2b avdd 0 tg_wide
+xexc1 exc vmid p1 p1b avdd 0 tg_wide
+xexc2 exc 0 p2 p2b avdd 0 tg_wide
 vinput input 0 1.5
 csense exc input 2p
 cpar exc 0 10p
 
-* Reference capacitors, bottom plates from vss to VMID
+* Reference capacitors, bottom plates from VMID to VEX
 xcrp input crp cap_cmim w=25.8u l=25.8u
 xcrn input crn cap_cmim w=25.8u l=25.8u
-xrp1 crp 0 p1 p1b avdd 0 tg_small
-xrp2 crp vmid p2 p2b avdd 0 tg_small
-xrn1 crn 0 p1 p1b avdd 0 tg_small
-xrn2 crn vmid p2 p2b avdd 0 tg_small
+xrp1 crp vmid p1 p1b avdd 0 tg_small
+xrp2 crp vexpin p2 p2b avdd 0 tg_small
+xrn1 crn vmid p1 p1b avdd 0 tg_small
+xrn2 crn vexpin p2 p2b avdd 0 tg_small
 
 .option method=gear reltol=1e-4
 .save v(vmid) v(high) i(vsup) i(vexs)
@@ -78,8 +78,16 @@ while exc_pf gt 0
   tran 1n 10u
   let k = 1
   while k le 5
-    let tend = (k - 1)*2u + 1979n
+    let tend = (k - 1)*2u + 979n
     let vsample = 1e3
+    meas tran vsample find v(vmid) at=$&tend
+    let const.err = (vsample - vmid_dc)*1e3
+    if k ge 3
+      if abs(err) gt worst
+        let const.worst = abs(err)
+      end
+    end
+    let tend = (k - 1)*2u + 1979n
     meas tran vsample find v(vmid) at=$&tend
     let const.err = (vsample - vmid_dc)*1e3
     if k ge 3
@@ -90,13 +98,14 @@ while exc_pf gt 0
     let k = k + 1
   end
 
-  * Report the last sample's kick, dip and settling time
-  meas tran vpeak max v(vmid) from=9.02u to=9.3u
-  meas tran vlow min v(vmid) from=9.02u to=9.98u
-  let vband = vmid_dc + 2m
+  * Report the last phase 1's kick, dip and settling time
+  * EXC and the C_R bottoms return to VMID at the start of phase 1.
+  meas tran vpeak max v(vmid) from=8.02u to=8.98u
+  meas tran vlow min v(vmid) from=8.02u to=8.98u
+  let vband = vmid_dc - 2m
   let tsettle = 0
-  meas tran tsettle when v(vmid)=vband fall=last from=9.02u to=9.98u
-  let settle_ns = (tsettle - 9.02u)*1e9
+  meas tran tsettle when v(vmid)=vband rise=last from=8.02u to=8.98u
+  let settle_ns = (tsettle - 8.02u)*1e9
   let kick_mv = (vpeak - vmid_dc)*1e3
   let dip_mv = (vlow - vmid_dc)*1e3
   echo "vmid_err_mv_exc$&exc_pf = $&err"

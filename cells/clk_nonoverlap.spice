@@ -24,9 +24,10 @@ xpb y b avdd avdd sg13_hv_pmos w=0.6u l=0.4u
 .ends cn_nand2
 
 * delay of six stages, non-inverting
-* Five 4 um long stages set the gap and the early lead, about 12 ns at tt and
-* 9 to 13 ns over the corners and the slow-cold 3.6 V crossing, and the last
-* stage restores a fast edge.
+* Five 4 um long stages set the gap and the early lead, about 12 ns at tt,
+* and the last stage restores a fast edge. A single slower ramp into one
+* inverter, or longer stages, stopped ngspice with 'timestep too small' at
+* the restoring edge.
 .subckt cn_delay a y avdd vss
 x1 a d1 avdd vss cn_inv nlength=4u plength=4u
 x2 d1 d2 avdd vss cn_inv nlength=4u plength=4u
@@ -43,7 +44,7 @@ xtrue n x avdd vss cn_inv nwidth=1u pwidth=2u
 xcomp x xb avdd vss cn_inv nwidth=1u pwidth=2u
 .ends cn_drv
 
-.subckt clk_nonoverlap sclk chop az lrst pda p1 p1b p1e p1eb p2 p2b p2e p2eb pa pab pb pbb pa2 pa2b pb2 pb2b paz pazb prst prstb pamp pampb plr plrb pd pdb avdd vss
+.subckt clk_nonoverlap sclk chop az lrst pda p1 p1b p2 p2b pa pab pb pbb pa2 pa2b pb2 pb2b pa2e pa2eb pb2e pb2eb paz pazb prst prstb pamp pampb plr plrb pd pdb avdd vss
 
 * force phase 1 in power-down
 xsb sclk pda sb avdd vss cn_nor2
@@ -55,21 +56,25 @@ xc2 s p1 c2 avdd vss cn_nor2
 xd1 c1 d1 avdd vss cn_delay
 xd2 c2 d2 avdd vss cn_delay
 
-* phases follow the delayed cores, early phases fall with the cores
+* phases follow the delayed cores, the early phase 2 falls with its core
 xn1 d1 n1 avdd vss cn_inv
 xn2 d2 n2 avdd vss cn_inv
 xp1 n1 p1 p1b avdd vss cn_drv
 xp2 n2 p2 p2b avdd vss cn_drv
-xn1e c1 d1 n1e avdd vss cn_nand2
 xn2e c2 d2 n2e avdd vss cn_nand2
-xp1e n1e p1e p1eb avdd vss cn_drv
-xp2e n2e p2e p2eb avdd vss cn_drv
+xp2e n2e p2e avdd vss cn_inv
 
-* chop latch, transparent while the early phase 1 is high, cleared in power-down
+* chop latch, cleared in power-down
+* The latch opens two delays after phase 1 starts, once EXC, the C_R bottoms
+* and the autozero have moved, so the chop edge never adds to their step on
+* the input nodes. It closes with the early end of phase 1.
 xchb chop chopb avdd vss cn_inv
 xche chopb pda che avdd vss cn_nor2
 xcheb che cheb avdd vss cn_inv
-xen n1e en avdd vss cn_inv
+xd1m d1 d1m avdd vss cn_delay
+xd1s d1m d1s avdd vss cn_delay
+xenn c1 d1s enn avdd vss cn_nand2
+xen enn en avdd vss cn_inv
 xsn che en sn avdd vss cn_nand2
 xrn cheb en rn avdd vss cn_nand2
 xq sn qb q avdd vss cn_nand2
@@ -88,6 +93,12 @@ xpa2n pan d2 pa2n avdd vss cn_nand2
 xpb2n pbn d2 pb2n avdd vss cn_nand2
 xpa2 pa2n pa2 pa2b avdd vss cn_drv
 xpb2 pb2n pb2 pb2b avdd vss cn_drv
+
+* early chop phases for the filter's bottom-plate switches
+xpa2en pan p2e pa2en avdd vss cn_nand2
+xpb2en pbn p2e pb2en avdd vss cn_nand2
+xpa2e pa2en pa2e pa2eb avdd vss cn_drv
+xpb2e pb2en pb2e pb2eb avdd vss cn_drv
 
 * autozero, reset and amplification phases
 xazb az azb avdd vss cn_inv

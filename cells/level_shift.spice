@@ -1,5 +1,5 @@
 * Level shifter
-.subckt level_shift in out outb dvdd avdd vss
+.subckt level_shift in out dvdd avdd vss
 
 * input inverter on dvdd
 * near minimum, it drives one hv gate
@@ -17,10 +17,8 @@ xnrst x inb vss vss sg13_hv_nmos w=3u l=0.45u ng=2
 xpset x xb avdd avdd sg13_hv_pmos w=0.3u l=2u
 xprst xb x avdd avdd sg13_hv_pmos w=0.3u l=2u
 
-* output inverters
-* small, each drives one clk_nonoverlap input
+* output inverter
+* small, it drives one clk_nonoverlap input
 xnout out xb vss vss sg13_hv_nmos w=0.3u l=0.45u
 xpout out xb avdd avdd sg13_hv_pmos w=0.6u l=0.4u
-xnoutb outb x vss vss sg13_hv_nmos w=0.3u l=0.45u
-xpoutb outb x avdd avdd sg13_hv_pmos w=0.6u l=0.4u
 .ends level_shift

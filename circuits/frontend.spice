@@ -10,15 +10,23 @@ xchi3 inp xn pb pbb avdd vss tg_wide
 xchi4 inn xp pb pbb avdd vss tg_wide
 
 * excitation, wide for the 2 pF sensor and up to 10 pF on EXC
-xexc1 vex exc p1 p1b avdd vss tg_wide
-xexc2 vmid exc p2 p2b avdd vss tg_wide
+* EXC rests at VMID in phase 1 and falls to VSS in phase 2. Both ends of phase 2
+* then sit on a supply, and the charge of EXC moves VMID during the autozero,
+* not while the sample settles.
+xexc1 vmid exc p1 p1b avdd vss tg_wide
+xexc2 vss exc p2 p2b avdd vss tg_wide
 
-* reference capacitors, bottom plates driven
+* reference capacitors, bottom plates driven from VMID to VEX
 * 1 pF each cancels the common part of the sensor; the bottom plate takes the substrate parasitic
 xcrp xp rbot cap_cmim w=25.77u l=25.77u
 xcrn xn rbot cap_cmim w=25.77u l=25.77u
-xrb1 vss rbot p1 p1b avdd vss tg_wide
-xrb2 vmid rbot p2 p2b avdd vss tg_wide
+
+* bottom-plate switches
+* Small gates give the bottom plates a time constant of about 10 ns, close to
+* EXC with 10 pF. A fast bottom edge ahead of the sensor charge, which also
+* crosses the input chopper, kicks the input common mode and the CMFB control.
+xrb1 vmid rbot p1 p1b avdd vss tg_small
+xrb2 vex rbot p2 p2b avdd vss tg_small
 
 * charge amplifier
 xota xp xn op on vcmc vbcm ibias pd pdb avdd vss ota_fc
@@ -43,4 +51,10 @@ xcho1 on feoutp pa pab avdd vss tg_small
 xcho2 op feoutn pa pab avdd vss tg_small
 xcho3 op feoutp pb pbb avdd vss tg_small
 xcho4 on feoutn pb pbb avdd vss tg_small
+
+* estimated wire loads
+* The input nodes run about 150 um from the input chopper to the OTA, on
+* metal 2 or 3 at about 0.1 fF per um.
+cw_xp xp vss 15f
+cw_xn xn vss 15f
 .ends frontend

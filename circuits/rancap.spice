@@ -1,5 +1,12 @@
 * Rancap macro
 .subckt rancap avdd vss dvdd vex ibias clk pd exc inp inn feoutp feoutn outp outn ready
 xseq clk pd sclk chop az lrst pda ready dvdd vss sequencer_logic
-xcore avdd vss dvdd vex ibias exc inp inn feoutp feoutn outp outn sclk chop az lrst pda rancap_core
+
+* analog power-down
+* PD reaches the analog clamps through one gate as well as through the
+* sequencer, so the analog is powered down whenever PD is high, with the clock
+* stopped and in the DC operating point, where the logic has no state yet.
+xpdor pdall pd pda dvdd vss sg13g2_or2_1
+
+xcore avdd vss dvdd vex ibias exc inp inn feoutp feoutn outp outn sclk chop az lrst pdall rancap_core
 .ends rancap

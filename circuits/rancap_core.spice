@@ -3,15 +3,15 @@
 + sclk chop az lrst pda
 
 * level shifters
-xls1 sclk sclk_h sclk_hb dvdd avdd vss level_shift
-xls2 chop chop_h chop_hb dvdd avdd vss level_shift
-xls3 az az_h az_hb dvdd avdd vss level_shift
-xls4 lrst lrst_h lrst_hb dvdd avdd vss level_shift
-xls5 pda pda_h pda_hb dvdd avdd vss level_shift
+xls1 sclk sclk_h dvdd avdd vss level_shift
+xls2 chop chop_h dvdd avdd vss level_shift
+xls3 az az_h dvdd avdd vss level_shift
+xls4 lrst lrst_h dvdd avdd vss level_shift
+xls5 pda pda_h dvdd avdd vss level_shift
 
 * phases
-xclk sclk_h chop_h az_h lrst_h pda_h p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ pa pab pb pbb pa2 pa2b pb2 pb2b paz pazb prst prstb pamp pampb plr plrb pd pdb
+xclk sclk_h chop_h az_h lrst_h pda_h p1 p1b p2 p2b
++ pa pab pb pbb pa2 pa2b pb2 pb2b pa2e pa2eb pb2e pb2eb paz pazb prst prstb pamp pampb plr plrb pd pdb
 + avdd vss clk_nonoverlap
 
 * bias and references
@@ -22,5 +22,42 @@ xref vex vmid ivmid pd pdb avdd vss vref
 xfe inp inn exc feoutp feoutn vex vmid ife
 + p1 p1b p2 p2b pa pab pb pbb paz pazb prst prstb pamp pampb pd pdb avdd vss frontend
 xlpf feoutp feoutn outp outn vmid ilpf
-+ pa pab pb pbb pa2 pa2b pb2 pb2b p1 p1b p2 p2b plr plrb pd pdb avdd vss lpf
++ pa pab pb pbb pa2 pa2b pb2 pb2b pa2e pa2eb pb2e pb2eb p1 p1b p2 p2b plr plrb pd pdb avdd vss lpf
+
+* estimated wire loads
+* About 0.1 fF per um of metal 2 or 3 over the macro's 400 by 300 um plan.
+* The phase lines run from the clock generator across the front end and the
+* filter, about 400 um each. The drawn blocks lose these.
+cw_inp inp vss 20f
+cw_inn inn vss 20f
+cw_exc exc vss 20f
+cw_vmid vmid vss 60f
+cw_feoutp feoutp vss 30f
+cw_feoutn feoutn vss 30f
+cw_outp outp vss 20f
+cw_outn outn vss 20f
+cw_p1 p1 vss 40f
+cw_p1b p1b vss 40f
+cw_p2 p2 vss 40f
+cw_p2b p2b vss 40f
+cw_pa pa vss 40f
+cw_pab pab vss 40f
+cw_pb pb vss 40f
+cw_pbb pbb vss 40f
+cw_pa2 pa2 vss 40f
+cw_pa2b pa2b vss 40f
+cw_pb2 pb2 vss 40f
+cw_pb2b pb2b vss 40f
+cw_pa2e pa2e vss 40f
+cw_pa2eb pa2eb vss 40f
+cw_pb2e pb2e vss 40f
+cw_pb2eb pb2eb vss 40f
+cw_paz paz vss 40f
+cw_pazb pazb vss 40f
+cw_prst prst vss 40f
+cw_prstb prstb vss 40f
+cw_pamp pamp vss 40f
+cw_pampb pampb vss 40f
+cw_plr plr vss 40f
+cw_plrb plrb vss 40f
 .ends rancap_core

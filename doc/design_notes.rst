@@ -49,8 +49,9 @@ below 0.01 % of a sample.
 Two runs still stop this way. The active bench, averaged over two chop
 periods, stopped at 62 us in the whole sign-off run, so it now averages one
 whole chop period (30 to 46 us), which the row allows, and reads 184.5 uA.
-The unequal-parasitic offset bench stops at 16 us in its second order at
-ss_hot, and that corner stays on the pending list.
+The unequal-parasitic offset bench stopped at 16 us in its second order at
+ss_hot. It no longer stops since the front-end benches were restructured
+(see the entries below).
 
 Clock generator run time
 ------------------------
@@ -116,13 +117,267 @@ table. No design change was needed.
 Operating point of the whole macro
 ----------------------------------
 
-The DC operating point of every bench that holds the clock generator, the
-level shifters and the bias together fails in gmin and source stepping, and
-ngspice reaches the start of the transient only through its transient
-fallback, which signoff notes for the gain, inl, offset, offset_unequal,
-frontend and wake benches. Each block alone (bias and reference, front end,
-filter, clock path) converges, and initial conditions on the two CMFB
-control nodes did not help, so the cause is not found yet. The benches
-measure only after the first sample, by which time the autozero has set
-every node, and the first-sample row of the wake bench holds at every
-corner. This stays open for the corner work.
+The DC operating point of every bench that held the clock generator, the
+level shifters and the bias failed in gmin and source stepping, and ngspice
+reached the transient only through its transient fallback. With PDA low at
+DC the clock is stopped with the analog powered, so the control nodes of the
+switched-capacitor CMFB loops (vcmc of the front end and of the filter) and
+the held plates of the filter branches have no DC path but the 1 Tohm shunt,
+and their voltages are set by switch leakage alone. In the macro benches the
+d_cosim sequencer gives PDA low at DC even with PD high. Power-down now
+reaches the analog from the PD pin through one OR gate as well as through
+the sequencer, so PD high gives a defined DC state of the clock latch and the
+clamps. Even so, the operating point in power-down needed gmin stepping and
+failed again after small circuit changes, because many nodes are still held
+only by leakage. The macro benches therefore start from the supply ramp
+(``tran ... uic``) with PD high, as the chip does. Only the power-down bench
+keeps its DC start, because it measures the DC leakage, and gmin stepping
+reaches that operating point. A wake run that started from the
+gmin-stepped operating point later stopped with 'timestep too small' at
+50.1 us, while the same run from the ramp finished.
+
+Transient stops at phase and chop edges
+---------------------------------------
+
+Runs of the whole macro still stop with 'timestep too small', with the
+trouble named on AVDD or unrecorded, 20 to 100 ns after a CLK edge, where
+the phase and chop edges fall. The clock bench alone reproduces it in
+16 s. The stop comes and goes with small changes that do not touch the
+physics: with ``chgtol=1e-13`` or ``reltol=1e-3`` it appears at one corner
+and not at another, the ideal supply, the driver without the kit buffer and
+the clock without level shifters each removed it in one case, and a higher
+gmin did not. Delay stages longer than 4 um, or one slow ramp into a
+minimum inverter, made it frequent. The node that ngspice names is only the
+first node of the netlist. At the stopping instants several cn_nand2 stack
+nodes float 0.1 to 0.3 V below VSS. In reruns perturbed by small changes of
+the bench, a 1 Gohm leak on those stack nodes or ``chgtol=1e-15`` gave no
+stop in 8 to 16 runs against 1 or 2 stops in 8 without them, which points at
+the floating stack nodes but does not prove it, and ``chgtol=1e-15`` made
+the runs 4.7 times slower. The cause is not found. The benches
+keep Gear integration with ``reltol=1e-4``, which finished every wake run at
+the four corners, and the chop delay uses only 4 um stages.
+
+Simulation speed
+----------------
+
+The wake bench (56 us, tt, one thread) was used to compare each faster
+setting against the one before, on the front-end sample at the end of phase
+2. Circuit A had the first chop-latch delay and no wire loads, circuit B has
+the chop delay of two 4 um chains and the estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit, setting
+     - CPU time, s
+     - Front-end sample, V
+     - Against the reference
+   * - A, reltol 1e-4, trtol 1 for XSPICE, DC start
+     - 673
+     - 0.749110
+     - reference
+   * - A, ``xtrtol=7``, DC start
+     - 335 to 50.1 us
+     - stopped
+     -
+   * - A, ``xtrtol=7``, ramp start
+     - 372
+     - 0.749116
+     - +6 uV
+   * - A, ``xtrtol=7``, ramp start, ``chgtol=1e-13``
+     - 220
+     - 0.749121 to 0.749134
+     - +11 to +24 uV
+   * - B, ``xtrtol=7``, ramp start
+     - 384
+     - 0.748030
+     - reference
+   * - B, as above with ``reltol=1e-3``
+     - 190
+     - 0.748036
+     - +6 uV
+   * - B, as above with KLU
+     - 341
+     - 0.748025
+     - -5 uV
+
+Every setting stays within 0.01 % FS (75 uV) of its reference. Only
+``xtrtol=7`` and the ramp start were kept, because ``chgtol=1e-13``,
+``reltol=1e-3`` and KLU each stopped at least one corner or case (see the
+entry above). The whole macro runs at about 6.9 CPU seconds per simulated
+microsecond at tt. About 80 % of the time points fall within 100 ns of a CLK
+edge, and the clock path alone (the clock bench) takes about 500 points per
+microsecond, so the digital edges, not the analog settling, set the cost.
+
+Chop edges at the start of phase 1
+----------------------------------
+
+The chop edges fell 0.6 ns after phase 1 started, together with EXC, the
+C_R bottoms and the autozero, and one NMOS cascode of the front-end OTA was
+cut off for 100 ns. The chop latch now opens two 4 um delays after phase 1
+rises, 23 to 36 ns over the corners (clock bench), once EXC is within about
+three time constants of its phase-1 level. A first version with 10 um
+stages put the edge 74 ns in, but ngspice stopped on its slow ramps. One run
+at ss_cold (schematic core, +250 fF, 10 pF parasitic, chop edge 23 ns after
+phase 1) read the phase 1 with the chop edge against the one before it. The
+input nodes fell to 1.42 and 1.40 V, against 1.44 and 1.45 V without a chop
+edge, and the phase-2 samples before and after it all read 0.68059 V. The
+smallest gate drive of an NMOS cascode of the OTA (vbnc against its source)
+was 0.05 V in the phase 1 with the chop edge and -0.13 V in the one before,
+so the cascode is still cut off briefly at the start of phase 1, now by the
+return of EXC and the C_R bottoms to VMID, and it recovers within the
+autozero.
+
+Filter sampling on the release edge
+-----------------------------------
+
+The filter took FEOUT on the edge that released it. pamp, pa2 and p2 fell
+within 0.1 ns, so the charge on the filter input capacitors was 2.5 mV off
+FEOUT at full scale (3.006 V/pF, INL 0.06 % FS at +125 fF). The
+reference-side switch of each input branch now opens on pa2e or pb2e, 11.5
+to 17.9 ns before the input switch and the front-end release over the
+corners. The held charge at tt gives 2.9963 V/pF against 2.9965 V/pF on
+FEOUT and 0.0042 % FS of INL (filter_inl bench). Note that the voltage
+across a capacitor read after the input switch opens is 1.7 mV off the
+transferred charge, because the switch charge swings both floating plates
+and the bottom-plate junction bends their difference. The bench reads 4 ns
+before that switch opens.
+
+Filter OTA offset on OUT
+------------------------
+
+The chopped filter OTA puts its offset on OUT as a 62.5 kHz square wave,
+because C3 hangs from summing nodes that carry the OTA offset with the sign
+of the chop state. An autozeroed, unchopped filter OTA with 2 pF offset
+capacitors, output switches and phase-2 dumps gave 0.15 and 0.19 fF of
+offset and 0.4 and 2.1 aF of ripple in two mismatch samples at tt. It is not
+adopted, because three of four mismatch transients with it stopped with
+'timestep too small' and the frontend bench stopped with it in place.
+
+Front-end settling behind the common mode
+-----------------------------------------
+
+At tt with 10 pF on the inputs and on EXC, the phase-2 sample was 0.03 % FS
+short and still moved 180 uV in its last 100 ns. At each phase-2 start EXC
+dumped about 15 pC into VMID, which rose 220 mV for about 300 ns, and EXC and
+the C_R bottoms carried that rise into the input nodes. The C_R bottoms also
+rose within 1 ns, ahead of the sensor charge. The CMFB pulled the output
+common mode down by 200 mV, and the sensor imbalance turned its recovery into
+a differential error. EXC now rests at VMID in phase 1 and falls to VSS in
+phase 2, and the C_R bottoms swing from VMID to VEX through tg_small
+switches, whose time constant of about 10 ns is close to that of EXC with
+10 pF. With tg_wide bottom switches the change over the last 100 ns was
+38 to 43 uV, with tg_small 14 to 18 uV, against 180 to 237 uV before. The
+gain now follows VMID instead of VEX - VMID, which moved it by -0.19 % at tt.
+
+Front-end benches in start-up
+-----------------------------
+
+The front-end benches read at 5.97 and 7.97 us while the input common mode
+still converged from a transient operating point (41 mV off at 4.97 us).
+They now start from the supply ramp in power-down, release PDA at 0.2 us and
+AZ at 4 us, and read from 13.97 us on. Two samples of the same chop state
+agree within 5 to 43 uV at tt, ss_cold and ss_hot. At ff_hot the two state-B
+samples of the unequal-parasitic bench differed by 240 to 255 uV (about
+0.08 fF), so state B is not fully settled there, which the row allows.
+
+Front-end headroom
+------------------
+
+The headroom bench (``signoff sim benches/long.toml headroom``, outside CI,
+extracted ota_fc) was run with the sensor's base capacitance at 0.9 and
+1.1 pF at both MIM corners, because C_R no longer cancels the common part
+exactly and the common-mode charge goes into C_A by design. The transfer
+stays linear: the gain step from 250 to 300 fF stays within 0.03 % of the
+gain over ±250 fF. ff_hot with 1.1 pF was not run, and is expected to mirror
+ss_cold with 0.9 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, base
+     - FEOUT min and max at ±250 fF, V
+     - At +300 fF, V
+     - Output common mode, V
+   * - ss_cold, 0.9 pF
+     - 0.888, 1.643
+     - 0.820, 1.705
+     - 1.230
+   * - ss_cold, 1.1 pF
+     - 1.152, 1.840
+     - 1.083, 1.909
+     - 1.499
+   * - ff_hot, 0.9 pF
+     - 1.077, 1.917
+     - 0.994, 2.001
+     - 1.502
+
+The chopped single-ended FEOUT pins therefore stay within 0.82 to 2.00 V
+from -300 to +300 fF over these cases, which the pin table gives.
+
+Crossing runs
+-------------
+
+Each block's shortest bench was run once outside CI with
+``signoff sim benches/crossing.toml BENCH --corner CORNER`` (``make
+crossing``), with the schematic ota_fc. The crossing corners are slow and cold
+at AVDD 3.6 V with DVDD 1.08 V (ss_cold_hv), fast and hot at AVDD 3.0 V with
+DVDD 1.08 V (ff_hot_lv), and the passives against the transistors: MIM and
+poly at their high corner with fast MOS (ff_hot_rc_high) and at their low
+corner with slow MOS (ss_cold_rc_low). The locked ss corners already hold
+high passives with slow MOS, and ff_hot low passives with fast MOS. No block
+stopped working or missed a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_hv
+     - ff_hot_lv
+     - ff_hot_rc_high
+     - ss_cold_rc_low
+   * - Clock gap, ns (level shifters included)
+     - 10.0
+     - 16.4
+     - 13.6
+     - 12.1
+   * - Filter early lead, ns
+     - 9.5
+     - 16.2
+     - 13.4
+     - 11.5
+   * - Chop edge after phase 1, ns
+     - 19.3
+     - 32.0
+     - 26.6
+     - 23.3
+   * - OTA gain, dB
+     - 80.4
+     - 79.2
+     - 79.2
+     - 80.4
+   * - OTA gain-bandwidth, MHz
+     - 37.4
+     - 32.2
+     - 29.3
+     - 41.0
+   * - Differential phase margin, worst loop, deg
+     - 65.8
+     - 72.2
+     - 71.4
+     - 68.8
+   * - Common-mode phase margin, worst loop, deg
+     - 85.3
+     - 83.5
+     - 85.6
+     - 81.9
+   * - VMID error at the end of phase 2, 12 pF on EXC, mV
+     - -0.038
+     - -0.055
+     - -0.062
+     - -0.030
+   * - Front-end bias against 10 uA, %
+     - 0.020
+     - 0.017
+     - 0.035
+     - 0.002

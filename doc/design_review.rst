@@ -6,7 +6,8 @@ specification and the locked rows. The table keeps each finding, its
 severity, the fix, and the bench or run that covers it. Findings R1 to R10
 come from the first review of the plan, and S1 and S2 from a second reading
 of it. Both reviews worked by hand calculation, and no simulation was run
-for them.
+for them. W1 to W6 come from a review of the waveforms of the first cut at
+the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -87,10 +88,11 @@ for them.
        wave (about ±1 fF for 3 mV of offset), and no row reads OUT under
        mismatch.
      - major
-     - Still open. The filter keeps the chopped OTA of the plan in this
-       first cut, and the fix (an autozeroed filter OTA, or averaging the
-       two chop states before the pins) comes with the mismatch work.
-     - Listed in signoff/pending as ``filter_offset_ripple``.
+     - Still open. An autozeroed filter OTA was built and gave 0.4 and
+       2.1 aF of ripple in two mismatch samples, but three of four mismatch
+       transients with it stopped, so the filter keeps the chopped OTA.
+     - Listed in signoff/pending as ``filter_offset_ripple``, with the
+       attempt in the design notes.
    * - S2
      - The mirror plate's parasitic on EXC was neither specified nor
        simulated, and 5 pF of it would move VMID by about 37 mV in phase 2.
@@ -101,3 +103,61 @@ for them.
      - Every front-end and macro bench runs with 10 pF on EXC; the ``vref``
        bench holds VMID within 2 mV at the end of phase 2 with 12 pF on EXC
        (row ``vmid_settling``).
+   * - W1
+     - Phase-2 settling was limited by the output common-mode loop. EXC
+       dumped about 15 pC into VMID at each phase-2 start, VMID rose 220 mV,
+       and the sample was 0.03 % FS short and still moved 180 uV in its last
+       100 ns.
+     - major
+     - EXC rests at VMID in phase 1 and falls to VSS in phase 2, and the C_R
+       bottoms swing from VMID to VEX through tg_small switches, so both
+       ends of phase 2 sit on a supply and the VMID kick falls in the
+       autozero.
+     - ``gain`` bench, row ``frontend_settling`` (at most 150 uV, 0.01 %
+       FS, at 2 and 10 pF, every corner).
+   * - W2
+     - The filter sampled FEOUT on the edge that released it, so the held
+       charge was 2.5 mV off FEOUT at full scale (INL 0.06 % FS).
+     - major
+     - Bottom-plate sampling: the reference-side switch of each filter
+       branch opens on pa2e or pb2e, about 12 ns before pa2, pb2 and pamp.
+     - ``inl`` bench, rows ``filter_inl`` and ``filter_inl_stretch`` on the
+       held charge, and row ``filter_early_lead`` (``clock`` bench).
+   * - W3
+     - The chop edges fell 0.6 ns after phase 1 started, together with EXC,
+       the C_R bottoms and the autozero, and cut off one NMOS cascode for
+       100 ns.
+     - minor
+     - The chop latch opens two 4 um delays after phase 1 rises, 23 to 36 ns
+       over the corners.
+     - ``clock`` bench, row ``chop_edge_delay``, at every corner and in the
+       crossing runs (19 ns at ss_cold_hv). One run at ss_cold (schematic
+       core, +250 fF, 10 pF) is in the design notes: the input nodes stay
+       above 1.40 V through the chop edge, and the samples before and after
+       it agree to 10 uV.
+   * - W4
+     - The front-end benches read their samples while the input common
+       mode still converged from start-up.
+     - minor
+     - The benches start from the supply ramp with PDA high, release the
+       autozero at 4 us and read from 13.97 us on.
+     - ``frontend`` bench prints ``sample_drift_uv`` between two samples of
+       the same chop state.
+   * - W5
+     - VMID rose 220 mV at every phase-2 start from the EXC charge and
+       served as four references (EXC, the C_R bottoms, the C_A reset and
+       the filter).
+     - note
+     - With the W1 change VMID takes its kick at the start of phase 1, from
+       EXC and the C_R bottoms returning to it, and is within 0.05 mV of its
+       settled level at the end of both phases. It stays one node, because
+       the C_A reset and the filter reference need it only at the ends of
+       the phases.
+     - ``vref`` bench, row ``vmid_settling`` (end of phase 1 and phase 2).
+   * - W6
+     - At ss_cold the output common mode of the front-end OTA sat 133 mV
+       below VMID, so the FEOUT range was wider than the pin table gave.
+     - minor
+     - No design change. The pin table gives the measured FEOUT range.
+     - ``headroom`` bench (``benches/long.toml``, outside CI), results in
+       the design notes.
