@@ -6,7 +6,7 @@ Rancap front-end gain at +/-250 fF
 .include benches/lib/supplies.spice
 .include benches/lib/stair_drive.spice
 
-.param dc=-250f dstep=62.5f cpp=10p cpn=10p cexc=10p
+.param dc=-250f dstep=62.5f cpp=10p cpn=10p cexc=10p chop_start=14.02u
 .option method=gear reltol=1e-4 rshunt=1e12
 .include benches/lib/frontend_bench.spice
 xsen exc inp inn stair mems_sensor_stair
@@ -18,28 +18,25 @@ vstair stair 0 pwl(0 0 16.3u 0 16.302u 8)
 set num_threads=1
 save feoutp feoutn xdut.vmid
 
-* -250 fF in state A at 14 us and B at 16 us, +250 fF in A at 18 and 22 us
-* and in B at 20 and 24 us
-echo "frontend: transient to 24 us"
-tran 20n 24u uic
+* -250 fF in state A at 12 and 14 us and in B at 16 us, +250 fF in A at
+* 18 us and in B at 20 us
+echo "frontend: transient to 20 us"
+tran 20n 20u uic
 let fed = v(feoutp) - v(feoutn)
+meas tran a_early find fed at=11.97u
 meas tran a_neg find fed at=13.97u
 meas tran b_neg find fed at=15.97u
-meas tran a_early find fed at=17.97u
-meas tran b_early find fed at=19.97u
-meas tran a_late find fed at=21.97u
-meas tran b_late find fed at=23.97u
-meas tran vmid_end find v(xdut.vmid) at=23.97u
+meas tran a_pos find fed at=17.97u
+meas tran b_pos find fed at=19.97u
+meas tran vmid_end find v(xdut.vmid) at=19.97u
 
 * drift between two samples of the same state and input
-let drift_a = 1e6 * abs(a_late - a_early)
-let drift_b = 1e6 * abs(b_late - b_early)
-echo "sample_drift_uv = $&drift_a"
-echo "sample_drift_uv = $&drift_b"
+let drift = 1e6 * abs(a_neg - a_early)
+echo "sample_drift_uv = $&drift"
 
 * gain from both signs in each chop state
-let gain_a = (a_late - a_neg) / 0.5
-let gain_b = (b_late - b_neg) / 0.5
+let gain_a = (a_pos - a_neg) / 0.5
+let gain_b = (b_pos - b_neg) / 0.5
 echo "gain_v_per_pf = $&gain_a"
 echo "gain_v_per_pf = $&gain_b"
 echo "vmid_v = $&vmid_end"

@@ -12,13 +12,13 @@ Rancap wake from power-down
 .option method=gear reltol=1e-4 rshunt=1e12
 .include benches/lib/macro_bench.spice
 xsen exc inp inn mems_sensor
-vpd pd_raw 0 pwl(0 {dvdd} 1.3u {dvdd} 1.302u 0)
+vpd pd_raw 0 pwl(0 {dvdd} 5.3u {dvdd} 5.302u 0)
 
 .control
 set num_threads=1
 save dvdd pd ready feoutp feoutn xdut.xcore.vmid xdut.xcore.xfe.op xdut.xcore.xfe.on
 * start from the supply ramp, not from a DC operating point
-tran 20n 44.05u uic
+tran 20n 56u uic
 
 * READY against PD falling, at half DVDD
 let half = 0.5 * v(dvdd)[length(v(dvdd)) - 1]

@@ -131,8 +131,9 @@ clamps. Even so, the operating point in power-down needed gmin stepping and
 failed again after small circuit changes, because many nodes are still held
 only by leakage. The macro benches therefore start from the supply ramp
 (``tran ... uic``) with PD high, as the chip does. Only the power-down bench
-keeps its DC start, because it measures the DC leakage, and gmin stepping
-reaches that operating point. A wake run that started from the
+keeps its DC start, because it measures the DC leakage. Gmin stepping
+reaches that operating point at tt, and at another corner of the CI run
+only the transient fallback did, which signoff notes. A wake run that started from the
 gmin-stepped operating point later stopped with 'timestep too small' at
 50.1 us, while the same run from the ramp finished.
 
