@@ -155,8 +155,10 @@ the bench, a 1 Gohm leak on those stack nodes or ``chgtol=1e-15`` gave no
 stop in 8 to 16 runs against 1 or 2 stops in 8 without them, which points at
 the floating stack nodes but does not prove it, and ``chgtol=1e-15`` made
 the runs 4.7 times slower. The cause is not found. The benches
-keep Gear integration with ``reltol=1e-4``, which finished every wake run at
-the four corners, and the chop delay uses only 4 um stages.
+keep Gear integration with ``reltol=1e-4`` and the chop delay uses only 4 um
+stages. Even so, the wake bench with PD falling at 1.3 us instead of 5.3 us
+stopped at ss_cold at 38.05 us in a CI run, while the 5.3 us timing finished
+at all four corners, so the wake bench keeps that timing.
 
 Simulation speed
 ----------------
@@ -205,8 +207,9 @@ the chop delay of two 4 um chains and the estimated wire loads.
 Every setting stays within 0.01 % FS (75 uV) of its reference. Only
 ``xtrtol=7`` and the ramp start were kept, because ``chgtol=1e-13``,
 ``reltol=1e-3`` and KLU each stopped at least one corner or case (see the
-entry above). The whole macro runs at about 6.9 CPU seconds per simulated
-microsecond at tt. About 80 % of the time points fall within 100 ns of a CLK
+entry above). The whole macro runs at 6.9 CPU seconds per simulated
+microsecond at tt on a machine with few other runs, and at about 10 in the
+CI run, with eight runs at a time on 8 cores. About 80 % of the time points fall within 100 ns of a CLK
 edge, and the clock path alone (the clock bench) takes about 500 points per
 microsecond, so the digital edges, not the analog settling, set the cost.
 

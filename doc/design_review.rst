@@ -149,7 +149,7 @@ the typical corner.
        the filter).
      - note
      - With the W1 change VMID takes its kick at the start of phase 1, from
-       EXC and the C_R bottoms returning to it, and is within 0.05 mV of its
+       EXC and the C_R bottoms returning to it, and is within 0.07 mV of its
        settled level at the end of both phases. It stays one node, because
        the C_A reset and the filter reference need it only at the ends of
        the phases.

@@ -37,35 +37,43 @@ SystemVerilog sequencer wakes the macro from power-down and raises READY.
 
 ## Results
 
-Every figure below is from the schematic (transistors, no layout extracted
-yet), from the `signoff run signoff/rancap.toml` that `.ci/run` made on a
-clean clone of the second commit of this work on 2026-12-22. A run of the
-first commit gave the same figures, except active current, whose bench
-stopped in that run. "Worst" is the worst of
-the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot).
+Every figure below is from the `signoff run signoff/rancap.toml` that
+`.ci/run` made on a clean clone of the commit "Cut the offset and front-end
+benches" on 2026-12-23, with the drawn and extracted ota_fc (capacitance
+only) in every bench and every other block from its schematic. "Worst" is
+the worst of the four corners of the locked limits (tt, ss_cold, ss_hot,
+ff_hot). The whole chain is from `make chain` at tt, outside CI.
 
 | row | limit | result | where |
 |---|---|---|---|
-| front-end gain, tt | 2.94 to 3.06 V/pF | 2.996 V/pF | tt |
-| front-end gain, every corner | 2.55 to 3.45 V/pF | 2.723 to 3.325 V/pF | the MIM corners move C_A |
-| gain change, 2 to 10 pF | at most 0.5 % | 0.189 % | worst, ff_hot |
-| INL over ±250 fF | at most 0.1 % FS | 0.003 % FS | worst, ss_hot |
-| input noise, 0 to 200 Hz | at most 20 aF | 9.5 aF at tt, 13.1 aF | worst, ff_hot; estimate from .noise folded by the model |
-| residual offset, 3 sigma of 16 samples | at most 4 fF | 0.003 fF | tt, mismatch |
-| offset with 2 and 10 pF on the pins | within ±4 fF | 0.13 fF at tt, 1.03 fF at ff_hot | ss_hot did not finish, see signoff/pending |
+| front-end gain, tt | 2.94 to 3.06 V/pF | 2.988 V/pF | tt |
+| front-end gain, every corner | 2.55 to 3.45 V/pF | 2.717 to 3.315 V/pF | the MIM corners move C_A |
+| gain change, 2 to 10 pF | at most 0.5 % | 0.133 % | worst, ff_hot |
+| INL over ±250 fF | at most 0.1 % FS | 0.0028 % FS | worst, ss_hot |
+| INL of the charge the filter holds | at most 0.1 % FS | 0.0045 % FS | worst, ss_hot |
+| settling over the last 100 ns, 2 and 10 pF | at most 150 uV | 186.6 uV, within 45 uV at the other corners | missed at ff_hot, see signoff/pending |
+| input noise, 0 to 200 Hz | at most 20 aF | 9.5 aF at tt, 12.8 aF | worst, ff_hot; estimate from .noise folded by the model |
+| residual offset, 3 sigma of 16 samples | at most 4 fF | 0.0012 fF | tt, mismatch |
+| offset with 2 and 10 pF on the pins | within ±4 fF | 0.68 fF | worst, tt |
 | READY after PD falls | at most 40 µs | 24.7 µs | every corner |
-| first sample after READY | at most 0.1 % FS | 0.0001 % FS | worst, ff_hot |
-| power-down current, 3.6 V, 85 °C | at most 1 µA | 0.59 µA (0.58 µA of it DVDD) | worst, ff_hot |
-| active current | at most 280 µA | 184.5 µA (170.3 µA AVDD, 14.0 µA VEX, 0.18 µA DVDD) | tt, one chop period after READY |
+| first sample after READY | at most 0.1 % FS | 0.0002 % FS | worst, ff_hot |
+| power-down current, 3.6 V, 85 °C | at most 1 µA | 0.60 µA | worst, ff_hot |
+| active current | at most 280 µA | 178.4 µA | tt, one chop period after READY |
 | OTA gain, phase-2 network, 10 pF | at least 66 dB | 79.2 dB | worst, ff_hot |
-| OTA gain-bandwidth | at least 15 MHz | 28.1 MHz | worst, ss_hot |
+| OTA gain-bandwidth | at least 15 MHz | 27.5 MHz | worst, ss_hot |
 | differential phase margin | at least 60° | 66.2° | worst, ss_cold (VMID buffer) |
-| common-mode phase margin | at least 45° | 81.8° | worst, ss_hot |
-| whole chain against a 200 Hz response | at most 3 % FS | not measured in CI | see signoff/pending |
+| common-mode phase margin | at least 45° | 81.7° | worst, ss_hot |
+| clock gap, filter early lead, chop edge | at least 5, 5 and 15 ns | 12.1, 11.5 and 23.3 ns | worst, ss_cold |
+| whole chain against a 200 Hz response | at most 3 % FS | 0.499 % FS | tt, `make chain`, not in CI (see signoff/pending) |
 
-The stretch rows are printed and gate nothing: INL 0.003 % FS meets the
-0.03 % stretch, and noise (9.2 to 13.1 aF) misses the 8 aF stretch at every
+The stretch rows are printed and gate nothing: INL and the filter's held
+charge meet the 0.03 % stretch, and noise misses the 8 aF stretch at every
 corner.
+
+The whole macro simulates at about 10 CPU seconds per simulated microsecond
+(wake bench, 56 us, from the CI run below, eight runs at a time on 8 cores),
+against the 2 s aimed for. The chain run at tt took 156 CPU minutes for
+840 us, 11.2 s per microsecond on the loaded machine.
 
 ## Drawn core
 
@@ -74,7 +82,10 @@ The front-end OTA ota_fc is drawn on the kit's PCells by
 centroid, the sinks, loads and cascodes interdigitated with dummies, and guard
 rings round each region. `signoff/ota_fc.toml` checks it with the kit's DRC,
 LVS against `cells/ota_fc.spice` and a capacitance-only extraction, and every
-bench of `signoff/rancap.toml` simulates the extracted core. The picture is
+bench of `signoff/rancap.toml` simulates the extracted core. In the CI run
+above `signoff/ota_fc.toml` ended SIGNOFF PASS: DRC and LVS clean, 687 fF of
+extracted wiring, the core's own gain row at 79.2 dB (worst, ff_hot, against
+66 dB), and its planted layout fault caught by LVS. The picture is
 generated by the same script (`klayout -zz -r scripts/layout_ota_fc.py -rd
 image=doc/ota_fc_layout.png`).
 
@@ -119,25 +130,33 @@ Open items, with their measured figures and reasons, are listed in
 
 ## Bench run times
 
-CPU time of each bench over all its runs, taken from the run folders of the
-run of the first commit (8 runs at a time on 8 cores). That run took 33
-minutes of wall time, and the CI run above 32 minutes.
+Run time of each bench over all its runs, from the run folders of the CI run
+above (`python3 scripts/bench_times.py`, the time from each run's command
+file to its last log line). Every run is one ngspice thread, and signoff ran
+eight at a time on 8 cores, so each figure is close to its CPU time on that
+loaded machine. The whole `.ci/run` took 29.9 minutes of wall time and
+199 CPU minutes (user time of the whole job), within the 240 CPU minutes
+that a 2-core CI machine allows.
 
-| bench | runs | CPU time, s | longest run, s |
+| bench | runs | time, s | longest run, s |
 |---|---|---|---|
-| inl | 4 | 3419 | 917 |
-| offset | 16 (mismatch at tt) | 3044 | 218 |
-| wake | 4 | 2856 | 738 |
-| gain | 4 | 1391 | 364 |
-| offset_unequal | 4 | 1237 | 337 |
-| active | 1, in the CI run (46 us) | 690 | 690 |
-| frontend | 4 | 697 | 188 |
-| powerdown | 4 | 272 | 77 |
-| vref | 4 | 59 | 15 |
-| stability | 4 | 34 | 12 |
-| noise | 4 | 15 | 5 |
-| ota_cm | 4 | 9 | 3 |
-| ota, bias | 4 each | 3 each | 1 |
+| wake | 4 | 2226 | 567 |
+| offset | 16 (mismatch at tt) | 2167 | 152 |
+| gain | 4 | 1918 | 495 |
+| inl | 4 | 1585 | 413 |
+| offset_unequal | 4 | 1541 | 400 |
+| frontend | 4 | 971 | 266 |
+| active | 1 | 940 | 940 |
+| powerdown | 4 | 400 | 120 |
+| clock | 4 | 118 | 31 |
+| stability | 4 | 63 | 21 |
+| vref | 4 | 59 | 16 |
+| ota_cm | 4 | 23 | 8 |
+| ota, bias | 4 each | 7 and 3 | 2 |
+| all | 65 | 12021 | |
 
-The chain bench (`make chain`) is not in this table, because a single run at
-one corner takes about 3 hours of CPU time (13 s for each simulated microsecond, from the wake bench).
+The noise bench is a command bench with no run folder of this kind, and
+takes about 15 s over its four corners.
+
+The chain bench (`make chain`) is not in CI, because one run over a filter
+time constant took 156 CPU minutes at tt.
