@@ -24,8 +24,9 @@ xpb y b avdd avdd sg13_hv_pmos w=0.6u l=0.4u
 .ends cn_nand2
 
 * delay of six stages, non-inverting
-* Five 4 um long stages set the gap and the early lead, about 12 ns at tt,
-* and the last stage restores a fast edge. A single slower ramp into one
+* Five 4 um long stages set the gap and the early lead, 12 to 19 ns over
+* the corners and 9.5 to 16 ns at the crossings (clock bench), and the last
+* stage restores a fast edge. A single slower ramp into one
 * inverter, or longer stages, stopped ngspice with 'timestep too small' at
 * the restoring edge.
 .subckt cn_delay a y avdd vss
@@ -62,10 +63,12 @@ xn2 d2 n2 avdd vss cn_inv
 xp1 n1 p1 p1b avdd vss cn_drv
 xp2 n2 p2 p2b avdd vss cn_drv
 xn2e c2 d2 n2e avdd vss cn_nand2
+* minimum inverter, it drives two nand inputs
 xp2e n2e p2e avdd vss cn_inv
 
 * chop latch, cleared in power-down
-* The latch opens two delays after phase 1 starts, once EXC, the C_R bottoms
+* The latch opens two delays after phase 1 starts (19 to 36 ns over the
+* corners and crossings), once EXC, the C_R bottoms
 * and the autozero have moved, so the chop edge never adds to their step on
 * the input nodes. It closes with the early end of phase 1.
 xchb chop chopb avdd vss cn_inv

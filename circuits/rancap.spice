@@ -4,8 +4,9 @@ xseq clk pd sclk chop az lrst pda ready dvdd vss sequencer_logic
 
 * analog power-down
 * PD reaches the analog clamps through one gate as well as through the
-* sequencer, so the analog is powered down whenever PD is high, with the clock
-* stopped and in the DC operating point, where the logic has no state yet.
+* sequencer, so the analog is powered down whenever PD is high, also at
+* power-up before the logic has a state. A minimum kit gate suffices, since
+* the level shifter input is its only load.
 xpdor pdall pd pda dvdd vss sg13g2_or2_1
 
 xcore avdd vss dvdd vex ibias exc inp inn feoutp feoutn outp outn sclk chop az lrst pdall rancap_core

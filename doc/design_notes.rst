@@ -319,6 +319,26 @@ ss_cold with 0.9 pF.
 The chopped single-ended FEOUT pins therefore stay within 0.82 to 2.00 V
 from -300 to +300 fF over these cases, which the pin table gives.
 
+Bench cost in CI
+----------------
+
+The first CI run of this work summed 252 CPU minutes of bench runs, over the
+240 that a 2-core machine allows, because every front-end bench simulated
+one transient of 18 to 20 us for each capacitance value and the INL bench
+nine of them. The INL, gain and front-end benches now switch bench capacitor
+pairs inside one run (``mems_sensor_stair``), in phase 1 while the autozero
+holds the input nodes, with the chop state alternating every sample, and the
+offset bench reads at 10 and 12 us. The next CI run took 199 CPU minutes.
+The gain read this way (2.9878 V/pF at tt) equals the one from separate runs.
+
+Front-end settling at ff_hot
+----------------------------
+
+The CI run found the change over the last 100 ns before the sample at
+157 to 187 uV at ff_hot with 10 pF, against 150 uV, while tt, ss_cold and
+ss_hot stay within 45 uV and 2 pF within 10 uV. The waveforms have not been
+read yet, so the cause and the fix are open (signoff/pending).
+
 Crossing runs
 -------------
 
@@ -329,8 +349,11 @@ at AVDD 3.6 V with DVDD 1.08 V (ss_cold_hv), fast and hot at AVDD 3.0 V with
 DVDD 1.08 V (ff_hot_lv), and the passives against the transistors: MIM and
 poly at their high corner with fast MOS (ff_hot_rc_high) and at their low
 corner with slow MOS (ss_cold_rc_low). The locked ss corners already hold
-high passives with slow MOS, and ff_hot low passives with fast MOS. No block
-stopped working or missed a row.
+high passives with slow MOS, and ff_hot low passives with fast MOS. The vref
+and frontend rows come from a second pass after the front-end excitation
+change of this work; the clock, ota, stability and bias benches do not hold
+that part. No block stopped working or missed a row. The settling row was
+not read at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -375,11 +398,21 @@ stopped working or missed a row.
      - 83.5
      - 85.6
      - 81.9
-   * - VMID error at the end of phase 2, 12 pF on EXC, mV
-     - -0.038
-     - -0.055
-     - -0.062
-     - -0.030
+   * - VMID error at the end of either phase, 2 and 12 pF on EXC, mV
+     - 0.033
+     - 0.052
+     - 0.058
+     - 0.027
+   * - Front-end gain, 10 pF, both chop states, V/pF
+     - 2.723
+     - 3.320
+     - 2.721
+     - 3.323
+   * - Front-end drift between two samples, uV
+     - 0.4
+     - 1.9
+     - 1.4
+     - 0.3
    * - Front-end bias against 10 uA, %
      - 0.020
      - 0.017
