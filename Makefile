@@ -47,7 +47,7 @@ chain: rtl
 # Each block's shortest bench at the crossing corners, outside CI
 CROSSING_BENCHES := clock ota stability vref bias frontend
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ff_hot_rc_high ss_cold_rc_low
-crossing: rtl
+crossing: rtl layout
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossing.toml $$bench --corner $$corner || exit 1; done; done
 
@@ -55,6 +55,13 @@ clean:
 	rm -rf build
 
 # The front-end core, drawn on the kit's PCells
-.PHONY: layout
-layout:
+# Its extracted netlist has one device for every finger and dummy, four times
+# the schematic's count, so the simulations take Magic's netlist with the
+# parallel fingers merged and the shorted dummies dropped.
+.PHONY: layout gds
+layout: gds
+	signoff extract signoff/ota_fc.toml -D merged= ota_fc
+	python3 scripts/merge_fingers.py build/extracted/ota_fc.spice build/layout/ota_fc_merged.spice
+
+gds:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_ota_fc.py

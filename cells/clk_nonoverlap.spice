@@ -66,26 +66,30 @@ xn2e c2 d2 n2e avdd vss cn_nand2
 * minimum inverter, it drives two nand inputs
 xp2e n2e p2e avdd vss cn_inv
 
-* chop latch, cleared in power-down
-* The latch opens two delays after phase 1 starts (19 to 36 ns over the
-* corners and crossings), once EXC, the C_R bottoms
-* and the autozero have moved, so the chop edge never adds to their step on
-* the input nodes. It closes with the early end of phase 1.
+* chop latch, cleared in power-down, open in phase 1
 xchb chop chopb avdd vss cn_inv
 xche chopb pda che avdd vss cn_nor2
 xcheb che cheb avdd vss cn_inv
-xd1m d1 d1m avdd vss cn_delay
-xd1s d1m d1s avdd vss cn_delay
-xenn c1 d1s enn avdd vss cn_nand2
+xenn c1 d1 enn avdd vss cn_nand2
 xen enn en avdd vss cn_inv
 xsn che en sn avdd vss cn_nand2
 xrn cheb en rn avdd vss cn_nand2
 xq sn qb q avdd vss cn_nand2
 xqb rn q qb avdd vss cn_nand2
 
+* delay the latched chop state
+* The chop edges fall two delays after phase 1 starts (19 to 36 ns over the
+* corners and crossings), once EXC, the C_R bottoms and the autozero have
+* moved, so the chop edge never adds to their step on the input nodes. The
+* delay follows the latch, not its enable, so it switches only when CHOP
+* changes, once every eight samples, and adds no edges to the other samples.
+xqm q qm avdd vss cn_delay
+xqd qm qd avdd vss cn_delay
+xqdb qd qdb avdd vss cn_inv
+
 * chop phases, break before make at the pins
-xpan q pb pan avdd vss cn_nor2
-xpbn qb pa pbn avdd vss cn_nor2
+xpan qd pb pan avdd vss cn_nor2
+xpbn qdb pa pbn avdd vss cn_nor2
 xpani pan pani avdd vss cn_inv
 xpbni pbn pbni avdd vss cn_inv
 xpa pani pa pab avdd vss cn_drv

@@ -140,25 +140,68 @@ gmin-stepped operating point later stopped with 'timestep too small' at
 Transient stops at phase and chop edges
 ---------------------------------------
 
-Runs of the whole macro still stop with 'timestep too small', with the
-trouble named on AVDD or unrecorded, 20 to 100 ns after a CLK edge, where
-the phase and chop edges fall. The clock bench alone reproduces it in
-16 s. The stop comes and goes with small changes that do not touch the
-physics: with ``chgtol=1e-13`` or ``reltol=1e-3`` it appears at one corner
-and not at another, the ideal supply, the driver without the kit buffer and
-the clock without level shifters each removed it in one case, and a higher
-gmin did not. Delay stages longer than 4 um, or one slow ramp into a
-minimum inverter, made it frequent. The node that ngspice names is only the
-first node of the netlist. At the stopping instants several cn_nand2 stack
-nodes float 0.1 to 0.3 V below VSS. In reruns perturbed by small changes of
-the bench, a 1 Gohm leak on those stack nodes or ``chgtol=1e-15`` gave no
-stop in 8 to 16 runs against 1 or 2 stops in 8 without them, which points at
-the floating stack nodes but does not prove it, and ``chgtol=1e-15`` made
-the runs 4.7 times slower. The cause is not found. The benches
-keep Gear integration with ``reltol=1e-4`` and the chop delay uses only 4 um
-stages. Even so, the wake bench with PD falling at 1.3 us instead of 5.3 us
-stopped at ss_cold at 38.05 us in a CI run, while the 5.3 us timing finished
-at all four corners, so the wake bench keeps that timing.
+Runs of the whole macro stopped with 'timestep too small' 20 to 100 ns after
+a CLK edge, where the phase and chop edges fall, with the trouble named on
+AVDD (ngspice names the first node when no node failed to converge). Raising
+the transient iteration limit to 40 left the run unchanged to the last
+iteration, so the step was not cut by a failed Newton solve but by the
+truncation-error test, which kept rejecting ever smaller steps. The cause is
+in the kit's sg13_hv MOS model card, which puts each source and drain
+junction charge behind a series resistance of 5000 ohm times L/W (RJUNS,
+RJUND). At the stopping instants nodes sit beyond a rail and bias those
+junctions forward: the floating stack nodes of the NAND gates 0.2 to 0.3 V
+below VSS, and the outputs of the 4 um delay stages kicked 0.2 to 0.4 V past
+a rail by their own gate-drain capacitance.
+
+The clock path (clock bench, 10 us) was run at four corners with four
+values of the CLK cable capacitance (0.50 to 0.53 pF), 16 runs for each
+setting. The model changes were made in a copy of the kit's model card, only
+to find the cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Runs that stopped
+     - Time points per us
+   * - reltol 1e-4, the kit's model
+     - 0 of 16
+     - 520
+   * - reltol 3e-4
+     - 1 of 16, 0 of 16 with the chop delay after the latch
+     - 360
+   * - reltol 1e-3
+     - 5 of 16
+     - 215
+   * - reltol 1e-3, chgtol 1e-13 or 1e-15
+     - 6 of 16 each
+     - 215
+   * - reltol 1e-3, abstol 1e-9 or 1e-10
+     - 4 and 5 of 16
+     - 215
+   * - reltol 1e-4 with trtol 70 (reltol 1e-3 step sizes)
+     - 3 of 16
+     - 215
+   * - reltol 1e-3, 1 Gohm on every stack node
+     - 5 of 16
+     - 215
+   * - reltol 1e-3, gate resistance of the model at zero
+     - 4 of 16
+     - 215
+   * - reltol 1e-3, junction series resistances at zero
+     - 0 of 16
+     - 215
+   * - reltol 1e-3, junction series resistances at most 5 kohm
+     - 2 of 16
+     - 215
+
+The stops therefore follow the step size whenever a junction behind its
+series resistance is biased forward, and every hv device has such a
+resistance, so no change of a few gates removes them. The kit's model can't
+be changed, so every transient bench keeps Gear integration with
+``reltol=1e-4``, which gave no stop in these runs. The wake bench with PD
+falling at 1.3 us instead of 5.3 us still stopped at ss_cold at 38.05 us in
+an earlier CI run, so it keeps the 5.3 us timing.
 
 Simulation speed
 ----------------
@@ -207,20 +250,56 @@ the chop delay of two 4 um chains and the estimated wire loads.
 Every setting stays within 0.01 % FS (75 uV) of its reference. Only
 ``xtrtol=7`` and the ramp start were kept, because ``chgtol=1e-13``,
 ``reltol=1e-3`` and KLU each stopped at least one corner or case (see the
-entry above). The whole macro runs at 6.9 CPU seconds per simulated
-microsecond at tt on a machine with few other runs, and at about 10 in the
-CI run, with eight runs at a time on 8 cores. About 80 % of the time points fall within 100 ns of a CLK
-edge, and the clock path alone (the clock bench) takes about 500 points per
-microsecond, so the digital edges, not the analog settling, set the cost.
+entry above). About 80 % of the time points fall within 100 ns of a CLK
+edge. Across one CLK edge the step follows each gate of the path in turn
+(the bench driver, the level shifter, the phase cores, the delay stages and
+the drivers), 15 to 40 points for each, and the analog settling of the
+front end, VMID and the filter adds about 150 points over the next 200 ns.
+
+Two changes of the netlist then cut the cost without a change of tolerance.
+The extracted ota_fc held one PSP instance for every finger and dummy, 130
+against the schematic's 33, and both OTAs use the cell, so a quarter of the
+macro's 736 MOS instances were fingers of the same devices. The simulations
+now take Magic's netlist with the parallel fingers merged and the 20 shorted
+dummies dropped (``make layout``), with every wiring capacitance kept. The
+core's gain row read 79.746 dB both ways at tt, and its unity-gain frequency
+33.517 against 33.521 MHz. The chop delay chains toggled on every phase
+change, 12 stage edges in each half period, although the chop state changes
+once in eight samples. The delay now follows the chop latch instead of its
+enable (see the entry on chop edges), so it switches only with CHOP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist, wake bench at tt
+     - CPU time, s
+     - Front-end sample, V
+   * - Circuit B, extracted ota_fc with every finger
+     - 458 (56 us), 57.7 (14 us)
+     - 0.7469671
+   * - Merged fingers, chop delay after the latch
+     - 378 (56 us), 40.7 (14 us)
+     - 0.7469595 (-7.6 uV)
+
+The 56 us runs ran with about six other runs on the machine, the 14 us runs
+side by side. The cost per Newton iteration fell from 3.9 to 3.1 ms and the
+time points by 10 to 14 %. The whole macro now takes about 6.8 CPU seconds
+per simulated microsecond on a loaded machine, still three times the 2 s
+aimed for. The rest would need looser tolerances, which the kit's junction
+model rules out (see the entry on transient stops), so the chain bench stays
+outside CI.
 
 Chop edges at the start of phase 1
 ----------------------------------
 
 The chop edges fell 0.6 ns after phase 1 started, together with EXC, the
 C_R bottoms and the autozero, and one NMOS cascode of the front-end OTA was
-cut off for 100 ns. The chop latch now opens two 4 um delays after phase 1
+cut off for 100 ns. The chop edges now fall two 4 um delays after phase 1
 rises, 23 to 36 ns over the corners (clock bench), once EXC is within about
-three time constants of its phase-1 level. A first version with 10 um
+three time constants of its phase-1 level. The first version delayed the
+latch enable, later the latch output, which gives the same edge (25.5 and
+26.8 ns at tt against 25.4 ns) and moves the delay chains only when CHOP
+changes. A first version with 10 um
 stages put the edge 74 ns in, but ngspice stopped on its slow ramps. One run
 at ss_cold (schematic core, +250 fF, 10 pF parasitic, chop edge 23 ns after
 phase 1) read the phase 1 with the chop edge against the one before it. The
@@ -292,9 +371,10 @@ The headroom bench (``signoff sim benches/long.toml headroom``, outside CI,
 extracted ota_fc) was run with the sensor's base capacitance at 0.9 and
 1.1 pF at both MIM corners, because C_R no longer cancels the common part
 exactly and the common-mode charge goes into C_A by design. The transfer
-stays linear: the gain step from 250 to 300 fF stays within 0.03 % of the
-gain over ±250 fF. ff_hot with 1.1 pF was not run, and is expected to mirror
-ss_cold with 0.9 pF.
+stays linear: the gain step from 250 to 300 fF stays within 0.035 % of the
+gain over ±250 fF. At ff_hot the small C_R and the large base add up, so
+the output common mode rises 0.32 V, more than it falls at ss_cold with
+0.9 pF.
 
 .. list-table::
    :header-rows: 1
@@ -315,8 +395,12 @@ ss_cold with 0.9 pF.
      - 1.077, 1.917
      - 0.994, 2.001
      - 1.502
+   * - ff_hot, 1.1 pF
+     - 1.268, 2.241
+     - 1.191, 2.324
+     - 1.822
 
-The chopped single-ended FEOUT pins therefore stay within 0.82 to 2.00 V
+The chopped single-ended FEOUT pins therefore stay within 0.82 to 2.33 V
 from -300 to +300 fF over these cases, which the pin table gives.
 
 Bench cost in CI
