@@ -6,7 +6,7 @@ STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 BENCHES := ota stability frontend gain inl offset offset_unequal wake powerdown active noise ota_cm vref bias
 
-.PHONY: all rtl test typical signoff chain crossing clean
+.PHONY: all rtl test typical signoff chain crossing clean logic flow
 
 all: rtl
 
@@ -50,6 +50,14 @@ CROSSING_CORNERS := ss_cold_hv ff_hot_lv ff_hot_rc_high ss_cold_rc_low
 crossing: rtl layout
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossing.toml $$bench --corner $$corner || exit 1; done; done
+
+# Sequencer testbench and reset test, on the RTL and the gate netlist
+logic: rtl
+	tests/logic/run_logic.sh
+
+# Sequencer through the stock OpenROAD flow, with DRC and slack
+flow:
+	scripts/flow_sequencer.sh
 
 clean:
 	rm -rf build

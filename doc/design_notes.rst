@@ -428,16 +428,19 @@ Crossing runs
 
 Each block's shortest bench was run once outside CI with
 ``signoff sim benches/crossing.toml BENCH --corner CORNER`` (``make
-crossing``), with the schematic ota_fc. The crossing corners are slow and cold
-at AVDD 3.6 V with DVDD 1.08 V (ss_cold_hv), fast and hot at AVDD 3.0 V with
-DVDD 1.08 V (ff_hot_lv), and the passives against the transistors: MIM and
-poly at their high corner with fast MOS (ff_hot_rc_high) and at their low
-corner with slow MOS (ss_cold_rc_low). The locked ss corners already hold
-high passives with slow MOS, and ff_hot low passives with fast MOS. The vref
-and frontend rows come from a second pass after the front-end excitation
-change of this work; the clock, ota, stability and bias benches do not hold
-that part. No block stopped working or missed a row. The settling row was
-not read at the crossings.
+crossing``), with the extracted ota_fc (merged fingers) and the chop delay
+behind the latch. The crossing corners are slow and cold at AVDD 3.6 V with
+DVDD 1.08 V (ss_cold_hv), fast and hot at AVDD 3.0 V with DVDD 1.08 V
+(ff_hot_lv), and the passives against the transistors: MIM and poly at
+their high corner with fast MOS (ff_hot_rc_high) and at their low corner
+with slow MOS (ss_cold_rc_low). The locked ss corners already hold high
+passives with slow MOS, and ff_hot low passives with fast MOS. No block
+stopped working or missed a row. The stability bench did not reach its
+operating point at ff_hot_lv with the extracted core (gmin and source
+stepping and the transient start all failed, also with 1000 iterations or
+gmin 1e-10 and 1e-11), while the schematic core passed there with 72.2°
+of differential margin in an earlier run. That case stays open in
+signoff/pending. The settling row was not read at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -458,45 +461,45 @@ not read at the crossings.
      - 13.4
      - 11.5
    * - Chop edge after phase 1, ns
-     - 19.3
-     - 32.0
-     - 26.6
-     - 23.3
+     - 19.4
+     - 32.2
+     - 26.7
+     - 23.4
    * - OTA gain, dB
      - 80.4
      - 79.2
      - 79.2
      - 80.4
    * - OTA gain-bandwidth, MHz
-     - 37.4
-     - 32.2
-     - 29.3
-     - 41.0
+     - 36.6
+     - 31.4
+     - 28.7
+     - 40.0
    * - Differential phase margin, worst loop, deg
      - 65.8
-     - 72.2
+     - no operating point
      - 71.4
-     - 68.8
+     - 68.0
    * - Common-mode phase margin, worst loop, deg
-     - 85.3
-     - 83.5
-     - 85.6
-     - 81.9
+     - 85.1
+     - no operating point
+     - 85.4
+     - 81.8
    * - VMID error at the end of either phase, 2 and 12 pF on EXC, mV
      - 0.033
      - 0.052
      - 0.058
      - 0.027
    * - Front-end gain, 10 pF, both chop states, V/pF
-     - 2.723
-     - 3.320
-     - 2.721
-     - 3.323
+     - 2.720
+     - 3.314
+     - 2.718
+     - 3.318
    * - Front-end drift between two samples, uV
-     - 0.4
-     - 1.9
      - 1.4
-     - 0.3
+     - 5.9
+     - 4.5
+     - 6.0
    * - Front-end bias against 10 uA, %
      - 0.020
      - 0.017

@@ -91,18 +91,43 @@ image=doc/ota_fc_layout.png`).
 
 ![ota_fc layout](doc/ota_fc_layout.png)
 
+## Sequencer sign-off
+
+The logic bench (`tests/logic/run_logic.sh`) checks the RTL and the gate
+netlist against a reference model written from the wake sequence: SCLK,
+CHOP on every fourth SCLK edge, the release of AZ and LRST after six SCLK
+edges, READY after ten, and PD asserted and released at random points of the
+count and of CLK (seeds 1 to 6, 120 power-down episodes each), on every
+output change and in the middle of every CLK phase. Its reset test raises PD
+from an unknown state with CLK stopped low, stopped high and running, and
+counts outputs left unknown or floating. The flow script
+(`scripts/flow_sequencer.sh`) routes the sequencer on the stock flow with
+both Liberty corners, counts the router's DRC markers, the kit's KLayout DRC
+and antenna markers on the final GDS, the antenna nets and the unrouted
+nets, and times the routed block one corner at a time with a 5 % derate and
+a combinational generated clock on the SCLK gate.
+
+Not checked: the die-level density rules (left to the chip's fill), a
+clock-gating check on the SCLK gate (OpenSTA infers none, because SCLK
+clocks no register inside the block, so only the testbench's edge counts
+guard SCLK against glitches), and separate RC corners (both timing corners
+use the flow's one extraction).
+
 ## Using the project
 
 You need the machine's EDA tools on PATH (ngspice with d_cosim, Icarus
-Verilog, Yosys with read_slang), the IHP SG13G2 PDK under `PDK_ROOT`, and
-`signoff`, the project's sign-off tool. Only a run whose last line reads
+Verilog, Yosys with read_slang, KLayout, OpenROAD), the IHP SG13G2 PDK under
+`PDK_ROOT`, the stock OpenROAD flow under `FLOW_HOME`, and `signoff`, the
+project's sign-off tool. Only a run whose last line reads
 SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
 | `make typical` | builds the sequencer and its gate netlist, then runs every bench of the whole macro at the typical corner and prints its figures |
 | `make test` | builds the same, installs pytest in `build/venv` and runs the tests of the model and the measurement scripts |
-| `make layout` | draws the front-end core ota_fc on the kit's PCells into `build/layout/ota_fc.gds`, which `signoff/rancap.toml` and `signoff/ota_fc.toml` extract |
+| `make layout` | draws the front-end core ota_fc on the kit's PCells into `build/layout/ota_fc.gds`, extracts it with `signoff extract` and merges its parallel fingers into `build/layout/ota_fc_merged.spice`, the netlist every bench simulates |
+| `make logic` | runs the sequencer's self-checking testbench and reset test in Icarus, on the RTL and on its gate netlist |
+| `make flow` | takes the sequencer through the stock OpenROAD flow to a routed block, runs the kit's DRC and antenna rules on it and times it at the slow and fast corners |
 | `make chain` | runs the whole chain over one filter time constant at one corner (`CORNER=tt` by default), outside CI |
 | `make crossing` | runs each block's shortest bench at the four crossing corners of `benches/crossing.toml`, outside CI |
 
@@ -121,7 +146,9 @@ you work on one block, run one bench at one corner, for example
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, one per bench of the sign-off configuration, and their scripts |
 | `model/` | the Python model |
-| `scripts/` | synthesis of the sequencer and its conversion to a SPICE netlist |
+| `scripts/` | synthesis of the sequencer, its conversion to a SPICE netlist, its OpenROAD flow, the layout of ota_fc and the finger merge |
+| `flow/` | the sequencer's flow settings and timing constraints |
+| `tests/` | pytest tests, the sequencer's testbenches (`tests/logic/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the locked limits, the configuration and the list of open items (`signoff/pending`) |
 | `doc/` | the design review, the design notes and the datasheet |
 
