@@ -420,8 +420,72 @@ Front-end settling at ff_hot
 
 The CI run found the change over the last 100 ns before the sample at
 157 to 187 uV at ff_hot with 10 pF, against 150 uV, while tt, ss_cold and
-ss_hot stay within 45 uV and 2 pF within 10 uV. The waveforms have not been
-read yet, so the cause and the fix are open (signoff/pending).
+ss_hot stayed within 45 uV and 2 pF within 10 uV. The waveforms at ff_hot
+with 10 pF show a slow common-mode loop, not the differential loop. VMID
+(within 8 uV), EXC, VEX and the C_R bottoms (within 5 uV of VEX) are still
+in the last 100 ns of phase 2. At the cap_bcs corner C_R is 10 % below the
+sensor's 1 pF, so EXC and the C_R bottoms leave about 0.15 pC of
+common-mode charge on each input node. The input common mode steps 9.3 mV
+(5.9 mV at ss_hot, where C_R is 10 % high; the switch edges add about
+-1.5 mV at every corner), and the CMFB pulls the output common mode up by
+162 mV to return it. With 10 pF the loop settles with 260 ns (243 ns at
+ss_hot), because the sense capacitors drive the sink gates with only 0.82 of
+the input step and C_A feeds back only about 1/14 of the output common mode.
+At the sample the input common mode still rose 160 uV per 100 ns, vcmc
+115 uV and the output common mode 2.3 mV, and FEOUT followed at 157 to
+187 uV through the 0.5 pF sensor imbalance and the OTA's own common-mode
+rejection under the 0.83 V output.
+
+A common-mode amplifier between the sense capacitors and vcmc was tried: a
+pmos pair against vbcm into a diode of two sink fingers at their current
+density, 30 uA from AVDD in all. It took the sink gates off the sense
+capacitors (0.99 of the step reached the pair) and gave 1.4 into vcmc, so
+the phase-2 loop settled with 153 ns at ff_hot. The input common mode then
+rested 11.6 mV below VMID at ff_hot in both phases, from the amplifier's
+systematic offset; the phase-2 step stayed 0.3 mV. A first version at half
+the current stopped the 2 pF gain run at ff_hot with 'timestep too small' at
+4.05 us and left 53 degrees of common-mode margin at ss_hot. With the
+amplifier in the stability bench the worst common-mode margin at ss_hot was
+67.0 degrees (phase 1, 2 pF; 81.7 before), but at ff_hot the operating point
+of the four front-end loops lands above AVDD and no margin is read, so the
+amplifier is not adopted and the settling row stays open (signoff/pending).
+These runs used the netlist before the merged fingers and the later chop
+delay, and the ota_cm, noise, wake, power-down and active benches were not
+run with the amplifier. The amplifier is not in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling at 10 pF, uV, switched-capacitor CMFB alone
+     - With the amplifier
+     - At 2 pF, with the amplifier
+     - Gain change, %, switched-capacitor CMFB alone
+     - With the amplifier
+   * - tt
+     - 22.7 to 33.4
+     - 10.2 to 14.1
+     - 2.4 to 2.5
+     - 0.090
+     - 0.087
+   * - ss_cold
+     - 21.3 to 25.2
+     - 1.2 to 2.5
+     - 2.2
+     - 0.071
+     - 0.076
+   * - ss_hot
+     - 26.2 to 36.1
+     - 12.6 to 19.8
+     - 1.4 to 1.6
+     - 0.074
+     - 0.090
+   * - ff_hot
+     - 157.2 to 186.6
+     - 55.5 to 67.1
+     - 2.3 to 2.5
+     - 0.133
+     - 0.101
 
 Crossing runs
 -------------

@@ -158,6 +158,8 @@ the typical corner.
      - At ss_cold the output common mode of the front-end OTA sat 133 mV
        below VMID, so the FEOUT range was wider than the pin table gave.
      - minor
-     - No design change. The pin table gives the measured FEOUT range.
-     - ``headroom`` bench (``benches/long.toml``, outside CI), results in
-       the design notes.
+     - No design change. The pin table gives the measured FEOUT range,
+       0.82 to 2.33 V over -300 to +300 fF with the sensor base at 0.9 and
+       1.1 pF at both MIM corners.
+     - ``headroom`` bench (``benches/long.toml``, outside CI) at ss_cold and
+       ff_hot, each with 0.9 and 1.1 pF, results in the design notes.

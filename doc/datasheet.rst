@@ -1,0 +1,217 @@
+Rancap datasheet
+================
+
+Rancap reads the tilt of a MEMS mirror from the difference of two sense
+capacitors. Each stator electrode forms a 1 pF ± ΔC capacitor to the mirror
+plate, and the bonded sensor die adds up to 10 pF of parasitic capacitance
+to each input. The macro excites the plate, measures ΔC over ±250 fF with a
+chopped, autozeroed switched-capacitor charge amplifier, and filters the
+result to 200 Hz. It runs from a 3.3 V analog supply and a 1.2 V digital
+supply on IHP SG13G2, and wakes from power-down on its own.
+
+The front-end output is
+
+   FEOUT = V_MID · 2 ΔC / C_A
+
+differential, with C_A = 1 pF and V_MID = VEX / 2, so it gives 3.0 V/pF at
+VEX = 3.0 V and ±0.75 V at full scale. The parasitic capacitance on the
+inputs does not enter the gain, because the input nodes stay at virtual
+ground. The filtered output OUT follows FEOUT through a first-order 200 Hz
+low-pass filter of unity DC gain.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - AVDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and the one ground
+   * - DVDD
+     - supply
+     - 1.08 to 1.32 V
+     - sequencer and level-shifter inputs
+   * - VEX
+     - input
+     - 3.0 V
+     - excitation reference, sets the gain
+   * - IBIAS
+     - input
+     - 10 µA into the pin
+     - bias reference
+   * - CLK
+     - input
+     - DVDD
+     - 500 kHz sample clock, high is phase 1
+   * - PD
+     - input
+     - DVDD
+     - power-down, active high, asynchronous
+   * - EXC
+     - output
+     - VSS to VMID
+     - excitation to the mirror plate, at VMID in phase 1 and VSS in phase 2
+   * - INP, INN
+     - input
+     - VMID
+     - stator electrodes
+   * - FEOUTP, FEOUTN
+     - output
+     - 0.82 to 2.33 V
+     - demodulated front-end output, valid at the end of phase 2
+   * - OUTP, OUTN
+     - output
+     - VMID ± 0.375 V
+     - filtered output
+   * - READY
+     - output
+     - DVDD
+     - high when front-end samples are valid
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - AVDD
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - DVDD
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Ambient temperature
+     - -40 °C
+     - 27 °C
+     - 85 °C
+   * - VEX
+     -
+     - 3.0 V
+     -
+   * - IBIAS
+     -
+     - 10 µA
+     -
+   * - CLK frequency
+     -
+     - 500 kHz
+     -
+   * - Parasitic capacitance on INP, INN and EXC, each
+     - 2 pF
+     -
+     - 10 pF
+   * - Sensor capacitors
+     -
+     - 1 pF ± 250 fF
+     -
+   * - Load on FEOUTP, FEOUTN
+     -
+     -
+     - 1 pF
+   * - Load on OUTP, OUTN
+     -
+     -
+     - 5 pF
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from a run of the project's sign-off benches, named in
+the last column with the corner of the worst result. "Schematic" means the
+blocks' schematics with estimated wire loads, "extracted" means that the
+front-end core ota_fc comes from its drawn layout with its wiring
+capacitance, and "model" means the Python model. The corners are typical
+(tt, 3.3 V, 27 °C), slow and cold (ss_cold, 3.0 V, -40 °C), slow and hot
+(ss_hot, 3.0 V, 85 °C) and fast and hot (ff_hot, 3.6 V, 85 °C).
+
+FIGURES
+
+Timing
+------
+
+CLK high is phase 1 and CLK low is phase 2. Inside the macro, the clock
+generator makes two non-overlapping phases with a gap of 10 to 16 ns over
+the corners and crossings. In phase 1, EXC rests at VMID, the reference
+capacitors' bottoms sit at VMID, the charge amplifier is autozeroed and its
+feedback capacitors are reset. In phase 2, EXC falls to VSS, the reference
+bottoms rise to VEX, and the sensor charge moves into C_A. FEOUT is valid at
+the end of phase 2, and the filter takes it on an early copy of the phase-2
+edge, 10 to 16 ns before the front end is released.
+
+The chopper swaps the inputs and outputs every eight samples (62.5 kHz).
+Its edges fall 19 to 36 ns into phase 1, while the autozero holds the input
+nodes, so a sample is never taken across a chop edge.
+
+The sequencer counts rising CLK edges from the first one that sees PD low.
+The times in the table follow from its counts, and the wake bench measured
+READY 24.7 µs after PD fell at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event after PD falls
+     - CLK periods
+     - Time at 500 kHz
+   * - analog powered (PDA released)
+     - 2 to 3
+     - 4 to 6 µs
+   * - autozero and filter reset released
+     - 8 to 9
+     - 16 to 18 µs
+   * - READY rises
+     - 12 to 13
+     - 24 to 26 µs
+
+The first front-end sample after READY is within 0.1 % of full scale of its
+settled value. The filter needs several of its 0.8 ms time constants after
+READY to settle.
+
+Connecting the sensor
+---------------------
+
+Connect the mirror plate to EXC and the two stator electrodes to INP and
+INN. Keep the parasitic capacitance of each of the three nets below 10 pF
+and close to equal on INP and INN: an unequal parasitic of 2 against 10 pF
+still leaves the offset within the ±4 fF limit, but equal loads give the
+least. The sensor's base capacitance may lie between 0.9 and 1.1 pF, which
+moves the output common mode of FEOUT (see the pin range) but not the gain.
+
+Drive VEX from a low-impedance 3.0 V reference decoupled at the pin, because
+it sets the gain, and feed IBIAS with 10 µA from a current source that
+works with the pin at 1.67 to 2.02 V, its range over the corners and
+crossings (bias bench). Hold PD high while the supplies ramp.
+Read FEOUT and OUT at the end of phase 2, just before CLK rises.
+
+Model plots
+-----------
+
+The plots below come from the Python model, not from transistors.
+
+MODEL_PLOTS
+
+Layout
+------
+
+The front-end OTA core ota_fc is drawn on the kit's PCells, 78.4 by
+139.9 µm, with its input pair in common centroid and its sinks, loads and
+cascodes interdigitated with dummies and guard rings.
+
+.. image:: ota_fc_layout.png
+   :width: 40 %
+
+Limitations
+-----------
+
+UNMET
