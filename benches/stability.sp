@@ -50,13 +50,13 @@ bisland islanddc 0 v = v(vbcm) + 0.5*(v(inp) + v(inn)) - v(vmid)
 lisland islanddc island 1e12
 .ends fe_loop
 
-* filter OTA as a damped integrator, CMFB on its outputs in the sensing state
-.subckt lpf_loop avdd vmid
+* filter OTA in its autozero (p1) or integrating (p2) state, CMFB on the OTA side
+.subckt lpf_loop avdd vmid p1 p1b p2 p2b
 ibias 0 ibias 2.5u
 ribias ibias 0 400meg
-xota gp gn outp outn vcmcota vbcm ibias 0 avdd avdd 0 ota_fc
+xota gp gn drivep driven vcmcota vbcm ibias 0 avdd avdd 0 ota_fc
 
-* differential break
+* differential break at the OTA gates
 vbrp gp inp dc 0 ac 0.5
 vbrn gn inn dc 0 ac 0.5 180
 ibrp 0 gp dc 0 ac 0
@@ -66,29 +66,49 @@ ibrn 0 gn dc 0 ac 0 180
 vbrc vcmcota island dc 0 ac 1
 ibrc 0 vcmcota dc 0 ac 0
 
-* C3 feedback, C1 and C2 at the inputs, 5 pF load
-xc3p outp inn cap_cmim w=129.1u l=129.1u
-xc3n outn inp cap_cmim w=129.1u l=129.1u
-xc1p inp vmid cap_cmim w=12.91u l=12.91u
-xc1n inn vmid cap_cmim w=12.91u l=12.91u
-xc2p inp vmid cap_cmim w=12.91u l=12.91u
-xc2n inn vmid cap_cmim w=12.91u l=12.91u
-cloadp outp 0 5p
-cloadn outn 0 5p
+* offset storage and its switches
+xosn storen inn cap_cmim w=36.5u l=36.5u
+xosp storep inp cap_cmim w=36.5u l=36.5u
+xzn vmid storen p1 p1b avdd 0 tg_small
+xzp vmid storep p1 p1b avdd 0 tg_small
+xsn vgn storen p2 p2b avdd 0 tg_small
+xsp vgp storep p2 p2b avdd 0 tg_small
 
-xcmfb outp outn island vmid vbcm avdd 0 0 avdd avdd 0 cmfb_sc
+* autozero and output switches
+xazn drivep inn p1 p1b avdd 0 tg_small
+xazp driven inp p1 p1b avdd 0 tg_small
+xop drivep outp p2 p2b avdd 0 tg_small
+xon driven outn p2 p2b avdd 0 tg_small
 
-* DC operating point, as in fe_loop
-lfbp outp inn 1e12
-lfbn outn inp 1e12
-bisland islanddc 0 v = v(vbcm) + 0.5*(v(outp) + v(outn)) - v(vmid)
+* C3, one input and one damping capacitor dumping, one damping capacitor sampling, 5 pF pin load
+xc3p vgn outp cap_cmim w=129.1u l=129.1u
+xc3n vgp outn cap_cmim w=129.1u l=129.1u
+xc1p vgn vmid cap_cmim w=12.86u l=12.86u
+xc1n vgp vmid cap_cmim w=12.86u l=12.86u
+xc2p vgn vmid cap_cmim w=12.86u l=12.86u
+xc2n vgp vmid cap_cmim w=12.86u l=12.86u
+xcdp outp vmid cap_cmim w=12.86u l=12.86u
+xcdn outn vmid cap_cmim w=12.86u l=12.86u
+cloadp outp 0 5.02p
+cloadn outn 0 5.02p
+
+xcmfb drivep driven island vmid vbcm p2 p2b p1 p1b avdd 0 cmfb_sc
+
+* DC operating point, as in fe_loop, with the summing nodes held at VMID
+lfbp drivep inn 1e12
+lfbn driven inp 1e12
+lsump vgp vmid 1e12
+lsumn vgn vmid 1e12
+bisland islanddc 0 v = v(vbcm) + 0.5*(v(drivep) + v(driven)) - v(vmid)
 lisland islanddc island 1e12
 .ends lpf_loop
 
 * supplies and references
 * VMID buffer loop, its feedback tap scaled to about 50 Mohm
 * The loop closes inside vref, so the tap is opened there. DC closes through 1 GH
-* and the AC drive comes through 1 F.
+* and the AC drive comes through 1 uF, below 2 kohm at 100 Hz against the tap.
+* A 1 F drive lost the solution above 1 MHz (loop gain 2 at 100 MHz at ff_hot)
+* once the two filter loops joined the deck.
 .subckt vmid_loop p1 p1b p2 p2b cexc=10p
 vsup sup 0 {vdd}
 rsup sup avdd 10
@@ -104,7 +124,7 @@ vfe ife 0 1.0
 vlpf ilpf 0 1.0
 xvref vexpin vmid ivmid 0 avdd avdd 0 vref tapscale=1000
 lbreak vmid xvref.fb 1g
-cinject inject xvref.fb 1
+cinject inject xvref.fb 1u
 vinject inject 0 dc 0 ac 1
 
 * load of one sample: EXC with sensor and parasitic, both reference capacitors
@@ -135,7 +155,8 @@ xp1big avdd vmid high low low high fe_loop cpar=10p
 xp1small avdd vmid high low low high fe_loop cpar=2p
 xp2big avdd vmid low high high low fe_loop cpar=10p
 xp2small avdd vmid low high high low fe_loop cpar=2p
-xlpf avdd vmid lpf_loop
+xlpfaz avdd vmid high low low high lpf_loop
+xlpfint avdd vmid low high high low lpf_loop
 xvm2big low high high low vmid_loop cexc=10p
 xvm2small low high high low vmid_loop cexc=1f
 xvm1 high low low high vmid_loop cexc=10p
@@ -153,7 +174,7 @@ op
 * Each break has a series voltage source and a shunt current source, and the two
 * runs are combined as Middlebrook's T = (Tv Ti - 1) / (Tv + Ti + 2).
 ac dec 40 100 1g
-foreach loop xp1big xp1small xp2big xp2small xlpf
+foreach loop xp1big xp1small xp2big xp2small xlpfaz xlpfint
   let tvd_{$loop} = -(v({$loop}.inp) - v({$loop}.inn)) / (v({$loop}.gp) - v({$loop}.gn))
   let tvc_{$loop} = -v({$loop}.island) / v({$loop}.vcmcota)
 end
@@ -176,7 +197,7 @@ end
 setplot $voltplot
 
 * current injection at every break
-foreach loop xp1big xp1small xp2big xp2small xlpf
+foreach loop xp1big xp1small xp2big xp2small xlpfaz xlpfint
   alter @v.{$loop}.vbrp[acmag] = 0
   alter @v.{$loop}.vbrn[acmag] = 0
   alter @v.{$loop}.vbrc[acmag] = 0
@@ -188,7 +209,7 @@ ac dec 40 100 1g
 
 * combine both injections and read the margins
 * A failed measure leaves the sentinels, which print as a negative margin.
-foreach loop xp1big xp1small xp2big xp2small xlpf
+foreach loop xp1big xp1small xp2big xp2small xlpfaz xlpfint
   let isd = i(v.{$loop}.vbrp) - i(v.{$loop}.vbrn)
   let tid = isd / (1 - isd)
   let isc = i(v.{$loop}.vbrc)

@@ -68,7 +68,8 @@ Pins
    * - OUTP, OUTN
      - output
      - VMID ± 0.375 V
-     - filtered output
+     - filtered output, driven in phase 2 and held on C3 in phase 1, so
+       capacitive load only
    * - READY
      - output
      - DVDD

@@ -329,13 +329,49 @@ before that switch opens.
 Filter OTA offset on OUT
 ------------------------
 
-The chopped filter OTA puts its offset on OUT as a 62.5 kHz square wave,
+The chopped filter OTA put its offset on OUT as a 62.5 kHz square wave,
 because C3 hangs from summing nodes that carry the OTA offset with the sign
-of the chop state. An autozeroed, unchopped filter OTA with 2 pF offset
-capacitors, output switches and phase-2 dumps gave 0.15 and 0.19 fF of
-offset and 0.4 and 2.1 aF of ripple in two mismatch samples at tt. It is not
-adopted, because three of four mismatch transients with it stopped with
-'timestep too small' and the frontend bench stopped with it in place.
+of the chop state. The filter OTA is now unchopped and autozeroed in every
+phase 1 on 2 pF offset capacitors, drives OUT through output switches in
+phase 2 only, and its common-mode loop senses the OTA side of those
+switches. Each filter capacitor dumps in phase 2 of the other chop state.
+OUT floats on C3 and the pin load in phase 1, so OUT takes a capacitive load
+only.
+
+The first autozeroed version stopped with 'timestep too small' in three of
+four mismatch transients. A scan of every node of one run found the filter
+nodes beyond a rail only in the first microseconds after power-down. The
+OTA outputs met OUT, still at 0 V from power-down, in the first phase 2, and
+the offset capacitors turned the slow start-up of the common-mode loop into
+common-mode steps at every phase edge. The folding nodes reached 0.45 V
+below VSS and 0.18 V above AVDD, and with only the output switches closed
+in reset the OTA gates still fell 0.34 V below VSS. The filter reset now
+holds OUT and the OTA outputs at VMID and vcmc at vbcm, the settled state
+of the common-mode loop, so the offset capacitors store no common-mode
+error. After that every filter node stays within 13 mV of the rails from
+1 us on. The bias nodes inside ota_fc still pass a rail by up to 0.19 V at
+the power-down release, in the front-end OTA as much as in the filter one.
+
+The ``offset`` bench releases the filter reset at 12.5 us and
+extrapolates each chop state from three states. In 16 mismatch samples at
+tt the offset was 0.116 fF mean and 0.187 fF sigma in each state (0.68 fF
+as |mean| + 3 sigma), and the ripple 0.13 to 8.97 aF. The ripple follows the
+front end's own difference between the chop states (3.4 mV of FEOUT in
+sample 2, which gave 6.4 aF), which the filter passes with Cd/C3. Two
+samples run on to 54 us settled 0.04 and 0.07 fF below the value of the
+first three states. None of these transients, nor those of the other
+benches run with this filter, stopped. The mismatch decks of the first
+version, which start from an operating point with ``chgtol=1e-13`` and an
+older clock generator, still stop with this filter, 100 ns after a CLK edge
+at 10.1, 14.1 and 20.1 us instead of 6.1 us. At the stop at 14.1 us every
+filter and front-end node was within 24 mV of the rails, and a node of a
+4 um delay stage of the clock generator was 0.89 V above AVDD, which fits
+the cause in the entry on transient stops. The offset bench now also reads
+the front-end offset, in state A at 14 us and state B at 16 us, so one
+mismatch run serves both rows. The filter's DC gain (``filter_gain`` bench,
+``benches/long.toml``, outside CI) was 0.99911 at tt, 0.99854 at ss_cold,
+0.99890 at ss_hot and 0.99980 at ff_hot at +250 fF, and OUT moved at most
+0.017 uV in the last 100 ns of a phase 2 with a dump.
 
 Front-end settling behind the common mode
 -----------------------------------------

@@ -88,11 +88,13 @@ the typical corner.
        wave (about ±1 fF for 3 mV of offset), and no row reads OUT under
        mismatch.
      - major
-     - Still open. An autozeroed filter OTA was built and gave 0.4 and
-       2.1 aF of ripple in two mismatch samples, but three of four mismatch
-       transients with it stopped, so the filter keeps the chopped OTA.
-     - Listed in signoff/pending as ``filter_offset_ripple``, with the
-       attempt in the design notes.
+     - The filter OTA is autozeroed in phase 1 instead of chopped, and the
+       filter reset holds OUT, the OTA outputs and the common mode at their
+       settled levels, so no filter node passes a rail at start-up.
+     - ``offset`` bench, rows ``filter_offset_a``, ``filter_offset_b`` and
+       the stretch row ``filter_ripple`` (16 mismatch samples at tt), the
+       ``filter_gain`` bench outside CI, and the filter's autozero and
+       integrating loops in ``stability``.
    * - S2
      - The mirror plate's parasitic on EXC was neither specified nor
        simulated, and 5 pF of it would move VMID by about 37 mV in phase 2.

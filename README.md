@@ -32,7 +32,7 @@ SystemVerilog sequencer wakes the macro from power-down and raises READY.
 | EXC | output | VSS to VMID | excitation to the mirror plate, at VMID in phase 1 and VSS in phase 2, at most 10 pF to ground besides the sensor |
 | INP, INN | input | VMID | stator electrodes, at most 10 pF to ground each |
 | FEOUTP, FEOUTN | output | 0.82 to 2.33 V | demodulated front-end output, valid at the end of phase 2; the common mode follows the mismatch of C_R and the sensor's base capacitance (design notes, front-end headroom) |
-| OUTP, OUTN | output | VMID ± 0.375 V | filtered output |
+| OUTP, OUTN | output | VMID ± 0.375 V | filtered output, driven in phase 2 and held on C3 in phase 1, so capacitive load only |
 | READY | output | DVDD | high when front-end samples are valid |
 
 ## Results
