@@ -4,9 +4,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-BENCHES := ota stability frontend gain inl offset offset_unequal wake powerdown active noise ota_cm vref bias
+BENCHES := ota stability frontend gain inl offset offset_unequal wake powerdown active noise ota_cm vref bias model
 
-.PHONY: all rtl test typical signoff chain crossing clean logic flow
+.PHONY: all rtl test typical signoff chain crossing clean logic flow plots
 
 all: rtl
 
@@ -50,6 +50,17 @@ CROSSING_CORNERS := ss_cold_hv ff_hot_lv ff_hot_rc_high ss_cold_rc_low
 crossing: rtl layout
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 		signoff sim benches/crossing.toml $$bench --corner $$corner || exit 1; done; done
+
+# matplotlib is imported by the model's plots only, so it gets a stamp of its own
+$(VENV)/plots: $(VENV)/ready
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check "matplotlib>=3.8"
+	touch $@
+
+# Model records at one corner (CORNER=tt by default), outside CI
+# The bench runs under the venv's python, so that it finds matplotlib, and
+# writes its PNGs to build/plots/CORNER.
+plots: $(VENV)/plots layout
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim benches/long.toml model_records --corner $(or $(CORNER),tt)
 
 # Sequencer testbench and reset test, on the RTL and the gate netlist
 logic: rtl

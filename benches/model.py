@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+"""Rancap model against the transistors."""
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from rancap_model import compare, figures, offset, transfer  # noqa: E402
+
+FULL_SCALE_V = 0.75
+LEVELS_F = np.array([-250e-15, -125e-15, 0.0, 125e-15, 250e-15])
+STATES = ("a", "b")
+
+# bench loads
+PIN_PARASITIC_F = 10e-12
+SENSOR_BASE_F = 1e-12
+FEOUT_PIN_F = 1e-12
+
+# timing
+F_SAMPLE = 500e3
+F_CHOP = F_SAMPLE / 8
+
+# The chop edge falls about 25 ns into phase 1, and phase 1 ends about 10 ns
+# before the 1 us half period, so the autozero holds the node for the rest.
+HOLD_AFTER_CHOP_S = 1e-6 - 25e-9 - 10e-9
+
+# kit MIM density in F per um2, and matching of 1 % * um / sqrt(area)
+MIM_DENSITY = 1.5e-15
+MIM_MATCHING = 0.01
+
+STDCELL_SPICE = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class BenchError(RuntimeError):
+    """A block simulation that failed or printed nothing usable."""
+
+
+def spiceinit_text():
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    missing = [name for name in OSDI if not (osdi / name).is_file()]
+    if missing:
+        raise FileNotFoundError(f"kit OSDI models missing: {missing}")
+    return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI)
+
+
+def compose_deck(template, header, netlist, params):
+    """A runnable deck: the template's title, the corner and cells, the parameters, then its body."""
+    lines = (ROOT / "benches" / template).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not Path(match.group(1)).is_absolute():
+            line = f".include {ROOT / match.group(1)}"
+        body.append(line)
+    head = [lines[0], f".include {header}", f".include {netlist}"]
+
+    # the bench drivers are kit buffers, which signoff adds to plain decks only
+    if any("supplies.spice" in line for line in body):
+        head.append(f".include {STDCELL_SPICE}")
+    head += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(head + body) + "\n"
+
+
+def run_deck(template, folder, params, cpu_times):
+    """Run one deck in folder and return its log; a failed run raises."""
+    name = Path(template).stem
+    deck = folder / f"{name}.sp"
+    deck.write_text(compose_deck(template, os.environ["SIGNOFF_HEADER"],
+                                 os.environ["SIGNOFF_NETLIST"], params))
+    print(f"model: running {name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_times[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+
+    # refuse a run that stopped or whose measures failed
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {name}; see {name}.log")
+    for bad in ("timestep too small", "simulation(s) aborted", "failed", "error"):
+        for line in log.splitlines():
+            if bad in line.lower() and "gmin stepping" not in line.lower() and "source stepping" not in line.lower():
+                raise BenchError(f"{name}: {line.strip()}")
+    print(f"model: {name} done in {cpu_times[name]:.1f} s of CPU time", flush=True)
+    return log
+
+
+def core_origin(netlist):
+    """Whether the cells hold the extracted or the schematic ota_fc."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\*\s*ota_fc,\s*(extracted[^\n]*)$", text, re.MULTILINE)
+    return "extracted" if match else "schematic"
+
+
+# Transistors
+
+def transistor_outputs(folder, cpu_times):
+    """FEOUT at the five levels in both chop states, in V, from one transient."""
+    log = run_deck("model_frontend.sp", folder, {}, cpu_times)
+    units = {f"feout_{state}_{index}": "V" for index in range(5) for state in STATES}
+    units.update({"exc_phase1": "V", "exc_phase2": "V", "vmid_phase1": "V", "vmid_phase2": "V"})
+    values = figures.read_figures(log, units, "model_frontend.log")
+    outputs = {state: np.array([values[f"feout_{state}_{index}"] for index in range(5)])
+               for state in STATES}
+    return outputs, values
+
+
+# Circuit sizes
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    """A SPICE number such as 25.77u or 15f."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2) or "", 1.0)
+
+
+def instance_line(text, subckt, instance, source):
+    """The line of one instance inside one subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    inside = False
+    for line in joined.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == subckt
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower() == instance:
+            return line.split("$")[0]
+    raise BenchError(f"{source}: no instance {instance} in subcircuit {subckt}")
+
+
+def capacitor_size(text, subckt, instance, source):
+    """w and l of a cap_cmim instance, as written."""
+    line = instance_line(text, subckt, instance, source)
+    if "cap_cmim" not in line.split():
+        raise BenchError(f"{source}: {instance} in {subckt} is not a cap_cmim")
+    sizes = dict(re.findall(r"\b([wl])\s*=\s*(\S+)", line))
+    if set(sizes) != {"w", "l"}:
+        raise BenchError(f"{source}: {instance} in {subckt} lacks w or l")
+    return sizes["w"], sizes["l"]
+
+
+def circuit_sizes(netlist):
+    """Deck parameters for every capacitor that the model takes from the circuits."""
+    frontend = (ROOT / "circuits" / "frontend.spice").read_text()
+    lpf = (ROOT / "circuits" / "lpf.spice").read_text()
+    cells = Path(netlist).read_text()
+    params = {}
+    for key, text, subckt, instance in [
+            ("ap", frontend, "frontend", "xcap"), ("an", frontend, "frontend", "xcan"),
+            ("rp", frontend, "frontend", "xcrp"), ("rn", frontend, "frontend", "xcrn"),
+            ("sense", cells, "cmfb_sc", "xcsp"), ("c1", lpf, "lpf_branch", "xc"),
+            ("c3", lpf, "lpf", "xc3p1")]:
+        params[f"w_{key}"], params[f"l_{key}"] = capacitor_size(text, subckt, instance, subckt)
+
+    # count the unit capacitors of C3 and read the input-node wire
+    c3_units = len(re.findall(r"^xc3p\d+\s", lpf, re.MULTILINE))
+    wire = instance_line(frontend, "frontend", "cw_xp", "frontend").split()[3]
+    return params, c3_units, spice_number(wire)
+
+
+# Block simulations
+
+def capacitors(folder, params, c3_units, cpu_times):
+    """C_A, C_R, the CMFB sense and the filter capacitors at this corner, in F."""
+    log = run_deck("model_capacitors.sp", folder, params, cpu_times)
+    names = ["c_a_p", "c_a_n", "c_r_p", "c_r_n", "c_sense", "c_filter_1", "c_filter_3_unit"]
+    values = figures.read_figures(log, {name: "F" for name in names}, "model_capacitors.log")
+    values["c_filter_3"] = c3_units * values.pop("c_filter_3_unit")
+    return values
+
+
+def amplifier(folder, params, cpu_times):
+    """Small-signal gain, bandwidth, gate capacitance and static transfer of the OTA."""
+    log = run_deck("model_ota.sp", folder, params, cpu_times)
+    units = {"ota_gain": "V/V", "ota_ugf": "Hz", "ota_gate_cap": "F", "vcmc_op": "V"}
+    units.update({f"swing_out_{index}": "V" for index in range(9)})
+    units.update({f"swing_in_{index}": "V" for index in range(9)})
+    values = figures.read_figures(log, units, "model_ota.log")
+
+    # turn the OTA's port orientation into the front end's (on - op)
+    output = -np.array([values[f"swing_out_{index}"] for index in range(9)])
+    error = -np.array([values[f"swing_in_{index}"] for index in range(9)])
+    order = np.argsort(output)
+    curve = transfer.Amplifier(output[order], error[order], values["ota_gain"])
+    return curve, values
+
+
+def core_coupling(folder, vcmc, cpu_times):
+    """Capacitance from each core output back to the input it feeds, in F."""
+    log = run_deck("model_coupling.sp", folder, {"vcmc_op": fmt(vcmc)}, cpu_times)
+    value = float(figures.parse_log(log).get("core_coupling", "nan"))
+    if not np.isfinite(value) or abs(value) > 1e-12:
+        raise BenchError(f"model_coupling.log: core_coupling is {value}, not a capacitance in F")
+    return value
+
+
+def excitation(folder, params, cpu_times):
+    """Measured EXC step and C_R bottom step, in V."""
+    log = run_deck("model_excitation.sp", folder, params, cpu_times)
+    return figures.read_figures(log, {"exc_step": "V", "reference_step": "V", "vmid_phase1": "V"},
+                                "model_excitation.log")
+
+
+def switches(folder, params, cpu_times):
+    """Charge left by an opening chopper and autozero gate, in C, and their on-resistance."""
+    log = run_deck("model_switches.sp", folder, params, cpu_times)
+    units = {"pin_step": "V", "node_step": "V", "az_step": "V", "r_wide": "ohm", "r_small": "ohm"}
+    values = figures.read_figures(log, units, "model_switches.log")
+    c_pin_side = spice_number(params["c_pin_side"])
+    c_node_chop = spice_number(params["c_node_chop"])
+    c_node_az = spice_number(params["c_node_az"])
+    return {
+        "q_chop": values["pin_step"] * c_pin_side + values["node_step"] * c_node_chop,
+        "q_chop_node": values["node_step"] * c_node_chop,
+        "q_az": values["az_step"] * c_node_az,
+        "r_wide": values["r_wide"],
+        "r_small": values["r_small"],
+    }
+
+
+# Comparison
+
+def fmt(value):
+    return f"{value:.6g}"
+
+
+def write_records(folder, target, caps, front_end, temperature):
+    """Resolution against parasitic, the filter response and a mirror spectrum, as PNGs."""
+    import noise as noise_bench
+    from rancap_model import noise, plots, records
+
+    # .noise in each phase at 10 pF
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    reset = noise_bench.run_phase("reset", folder, header, netlist)
+    amplify = noise_bench.run_phase("amplify", folder, header, netlist)
+    c_feedback = (caps["c_a_p"] + caps["c_a_n"]) / 2
+    c_reference = (caps["c_r_p"] + caps["c_r_n"]) / 2
+    c_filter = caps["c_filter_1"]
+    filter_variance = noise.filter_ktc_variance(c_filter, c_filter, temperature)
+    gain = transfer.gain_v_per_f(front_end)
+
+    # resolution from 0 to 20 pF
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    target.mkdir(parents=True, exist_ok=True)
+    parasitic = np.linspace(0, 20e-12, 41)
+    resolution = records.resolution_af(parasitic, reset, amplify, front_end.c_node_other, c_feedback,
+                                       c_reference, SENSOR_BASE_F, filter_variance, gain,
+                                       PIN_PARASITIC_F, F_CHOP * 2, 200.0)
+    note = f"model at {corner}, estimate from .noise in each phase"
+    plots.resolution(target / "resolution.png", parasitic, resolution, note)
+
+    # filter magnitude, phase and step
+    plots.filter_response(target / "filter.png", c_filter, c_filter, caps["c_filter_3"], F_CHOP * 2,
+                          f"model at {corner}, capacitors at the MIM corner")
+
+    # three seconds of a 37 Hz tilt of 200 fF, C_R pair mismatch of one sigma as chop ripple
+    sample_noise = np.sqrt(noise.frontend_sample_variance(
+        reset, amplify, front_end.c_node_other + c_feedback + c_reference + SENSOR_BASE_F
+        + PIN_PARASITIC_F, c_feedback))
+    ripple = MIM_MATCHING * np.sqrt(2 / (c_reference / MIM_DENSITY)) * c_reference \
+        * front_end.v_reference / c_feedback
+    _, feout = records.mirror_record(3.0, F_SAMPLE, 200e-15, 37.0, gain, sample_noise, ripple)
+    out = records.filtered_record(feout, c_filter, c_filter, caps["c_filter_3"])
+    plots.mirror_spectrum(target / "mirror_spectrum.png", feout, out, F_SAMPLE, F_CHOP * 2,
+                          f"model at {corner}: 200 fF at 37 Hz, sampled noise and chop ripple")
+    print(f"resolution_10pf_model_af = {fmt(float(np.interp(10e-12, parasitic, resolution)))}")
+    print(f"chop_ripple_model_uv = {fmt(ripple * 1e6)}")
+
+
+def main():
+    records_target = None
+    if len(sys.argv) == 3 and sys.argv[1] == "--records":
+        records_target = ROOT / sys.argv[2] / os.environ.get("SIGNOFF_CORNER", "corner")
+    elif len(sys.argv) != 1:
+        raise SystemExit("usage: model.py [--records FOLDER]")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    origin = core_origin(netlist)
+    cpu_times = {}
+    print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, ota_fc {origin}, "
+          f"every other block from its schematic", flush=True)
+
+    # capacitors at the corner's MIM density
+    params, c3_units, c_wire = circuit_sizes(netlist)
+    caps = capacitors(folder, params, c3_units, cpu_times)
+
+    # OTA in its amplification-phase network
+    ota_params = dict(params, c_pin=fmt(PIN_PARASITIC_F), c_base=fmt(SENSOR_BASE_F))
+    curve, ota = amplifier(folder, ota_params, cpu_times)
+
+    # wiring of the core between its outputs and inputs
+    coupling = core_coupling(folder, ota["vcmc_op"], cpu_times)
+
+    # excitation and reference steps
+    steps = excitation(folder, params, cpu_times)
+
+    # charge injection of the chopper and autozero gates
+    c_node_other = caps["c_sense"] + ota["ota_gate_cap"] + c_wire
+    c_node = caps["c_a_p"] + caps["c_r_p"] + c_node_other
+    switch_params = {"c_pin_side": fmt(PIN_PARASITIC_F + SENSOR_BASE_F), "c_node_chop": fmt(c_node),
+                     "c_node_az": fmt(c_node + PIN_PARASITIC_F + SENSOR_BASE_F)}
+    charge = switches(folder, switch_params, cpu_times)
+
+    # model of the front end at this corner
+    front_end = transfer.FrontEnd(
+        c_feedback_p=caps["c_a_p"], c_feedback_n=caps["c_a_n"],
+        c_reference_p=caps["c_r_p"], c_reference_n=caps["c_r_n"],
+        c_base=SENSOR_BASE_F, c_pin=PIN_PARASITIC_F, c_node_other=c_node_other,
+        v_excitation=steps["exc_step"], v_reference=steps["reference_step"], amplifier=curve,
+        c_coupling=coupling)
+    model_outputs = {state: np.array([transfer.output(front_end, level, state) for level in LEVELS_F])
+                     for state in STATES}
+
+    # chopper spike against the autozero
+    # The whole charge of one opening chopper gate is taken, an upper bound,
+    # because the mismatch of the gate pair is not simulated here.
+    beta = caps["c_a_p"] / (c_node + PIN_PARASITIC_F + SENSOR_BASE_F)
+    c_load = caps["c_filter_1"] + FEOUT_PIN_F + caps["c_a_p"] * (1 - beta)
+    transconductance = 2 * np.pi * ota["ota_ugf"] * c_load
+    c_node_az = c_node + PIN_PARASITIC_F + SENSOR_BASE_F
+    tau = offset.autozero_time_constant(charge["r_small"], c_node_az, transconductance)
+    residue = offset.absorbed_residue(charge["q_chop_node"], tau, HOLD_AFTER_CHOP_S)
+    sampled = offset.residual_offset_sampled(residue, F_CHOP, F_SAMPLE)
+    offset_model_af = abs(sampled) / steps["exc_step"] * 1e18
+
+    # the same spike if a chop edge fell in phase 2, integrated whole on C_A
+    unabsorbed = offset.residual_offset_sampled(charge["q_chop_node"], F_CHOP, F_SAMPLE)
+
+    # records too long for the transistors, in place of the comparison
+    if records_target is not None:
+        print("model: records from the model only, no transistor transient", flush=True)
+        write_records(folder, records_target, caps, front_end, temperature)
+        return
+
+    # transistors, one transient through the five levels
+    measured, extra = transistor_outputs(folder, cpu_times)
+    error = compare.largest_error_pct_fs(model_outputs, measured, FULL_SCALE_V)
+
+    # report, each figure with its origin
+    print("figures named _model come from the model, _schematic from block benches of schematic "
+          f"cells and kit devices, _{origin} from benches that hold the {origin} ota_fc")
+    for index, level in enumerate(LEVELS_F):
+        for state in STATES:
+            print(f"model: {level * 1e15:+.0f} fF, state {state}: model {model_outputs[state][index]:.6f} V, "
+                  f"transistors {measured[state][index]:.6f} V")
+    print(f"c_a_schematic_ff = {fmt((caps['c_a_p'] + caps['c_a_n']) / 2 * 1e15)}")
+    print(f"c_r_schematic_ff = {fmt((caps['c_r_p'] + caps['c_r_n']) / 2 * 1e15)}")
+    print(f"c_filter_1_schematic_ff = {fmt(caps['c_filter_1'] * 1e15)}")
+    print(f"c_filter_3_schematic_pf = {fmt(caps['c_filter_3'] * 1e12)}")
+    print(f"exc_step_schematic_v = {fmt(steps['exc_step'])}")
+    print(f"reference_step_schematic_v = {fmt(steps['reference_step'])}")
+    print(f"ota_gain_{origin}_db = {fmt(20 * np.log10(ota['ota_gain']))}")
+    print(f"ota_ugf_{origin}_mhz = {fmt(ota['ota_ugf'] / 1e6)}")
+    print(f"core_coupling_{origin}_ff = {fmt(coupling * 1e15)}")
+    print(f"ota_gate_{origin}_ff = {fmt(ota['ota_gate_cap'] * 1e15)}")
+    print(f"chop_charge_schematic_fc = {fmt(charge['q_chop'] * 1e15)}")
+    print(f"autozero_charge_schematic_fc = {fmt(charge['q_az'] * 1e15)}")
+    print(f"exc_step_{origin}_v = {fmt(extra['exc_phase1'] - extra['exc_phase2'])}")
+    print(f"gain_model_v_per_pf = {fmt(transfer.gain_v_per_f(front_end) * 1e-12)}")
+    print(f"gain_{origin}_v_per_pf = {fmt((measured['a'][4] + measured['b'][4] - measured['a'][0] - measured['b'][0]) / 2 / 0.5)}")
+    print(f"autozero_tau_model_ns = {fmt(tau * 1e9)}")
+    print(f"spike_residue_model_af = {fmt(offset_model_af)}")
+    print(f"spike_offset_unabsorbed_model_af = {fmt(abs(unabsorbed) / steps['exc_step'] * 1e18)}")
+    print(f"max_error_pct_fs = {fmt(error)}")
+    print("max_error_pct_fs is the model against transistors with the "
+          f"{origin} ota_fc, largest over five levels and both chop states")
+    for name, seconds in cpu_times.items():
+        print(f"model: {name} took {seconds:.1f} s of CPU time")
+
+
+if __name__ == "__main__":
+    main()
