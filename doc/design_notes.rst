@@ -203,6 +203,15 @@ be changed, so every transient bench keeps Gear integration with
 falling at 1.3 us instead of 5.3 us still stopped at ss_cold at 38.05 us in
 an earlier CI run, so it keeps the 5.3 us timing.
 
+The CI run of the commit that added the model stopped three runs this way
+after the filter OTA was autozeroed: the wake bench at ss_cold at 47.0 us,
+the active bench at 19.0 us, and the clock bench with its planted fault at
+ss_cold at 1.03 us. These three benches now run with ``reltol=8e-5``, with
+which the wake bench at all four corners, the active bench and the clock
+bench with and without its fault at all four corners finished. The stops
+stay a matter of chance at any tolerance, so a later change of the netlist
+can bring one back.
+
 Simulation speed
 ----------------
 
