@@ -137,7 +137,96 @@ capacitance, and "model" means the Python model. The corners are typical
 (tt, 3.3 V, 27 °C), slow and cold (ss_cold, 3.0 V, -40 °C), slow and hot
 (ss_hot, 3.0 V, 85 °C) and fast and hot (ff_hot, 3.6 V, 85 °C).
 
-FIGURES
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Result
+     - Run and corner
+   * - Front-end gain at 10 pF, typical
+     - 2.94 to 3.06 V/pF
+     - 2.988 V/pF
+     - schematic with extracted core, tt
+   * - Front-end gain at 10 pF, every corner
+     - 2.55 to 3.45 V/pF
+     - 2.717 to 3.315 V/pF
+     - schematic with extracted core, ss_hot and ff_hot
+   * - Gain change, 2 to 10 pF parasitic
+     - at most 0.5 %
+     - 0.134 %
+     - schematic with extracted core, ff_hot
+   * - INL over ±250 fF at FEOUT
+     - at most 0.1 % FS
+     - 0.0038 % FS
+     - schematic with extracted core, ss_hot
+   * - INL of the charge the filter holds
+     - at most 0.1 % FS
+     - 0.0054 % FS
+     - schematic with extracted core, ss_hot
+   * - Input noise, 0 to 200 Hz, 10 pF
+     - at most 20 aF rms
+     - 9.9 aF at tt, 12.75 aF
+     - estimate from .noise folded by the model, ff_hot
+   * - Residual offset at FEOUT, |mean| + 3 sigma of 16 samples
+     - at most 4 fF
+     - 0.0005 fF
+     - schematic with extracted core, tt, mismatch
+   * - Offset of OUT in each chop state, |mean| + 3 sigma
+     - at most 4 fF
+     - 0.68 fF
+     - schematic with extracted core, tt, mismatch
+   * - Ripple of OUT between chop states
+     - aim 25 aF
+     - at most 8.97 aF
+     - schematic with extracted core, tt, mismatch
+   * - Offset with 2 and 10 pF on the two inputs
+     - within ±4 fF
+     - 0.68 fF
+     - schematic with extracted core, tt
+   * - Settling of FEOUT over the last 100 ns, 2 and 10 pF
+     - at most 150 µV
+     - 169.7 µV, not met
+     - schematic with extracted core, ff_hot
+   * - READY after PD falls
+     - at most 40 µs
+     - 24.7 µs
+     - schematic with extracted core, every corner
+   * - First sample after READY against its settled value
+     - at most 0.1 % FS
+     - 0.0001 % FS
+     - schematic with extracted core, ff_hot
+   * - Power-down current, both supplies, 3.6 V, 85 °C
+     - at most 1 µA
+     - 0.60 µA
+     - schematic with extracted core, ff_hot
+   * - Active current
+     - at most 280 µA
+     - 178.0 µA
+     - schematic with extracted core, tt
+   * - Front-end OTA gain, 10 pF
+     - at least 66 dB
+     - 79.2 dB
+     - extracted core, ff_hot
+   * - Front-end OTA gain-bandwidth
+     - at least 15 MHz
+     - 27.5 MHz
+     - extracted core, ss_hot
+   * - Differential and common-mode phase margin
+     - at least 60° and 45°
+     - 66.2° and 81.7°
+     - schematic with extracted core, ss_cold and ss_hot
+   * - Model against transistors at five ΔC values
+     - at most 0.2 % FS
+     - 0.022 % FS
+     - model against schematic with extracted core, tt
+   * - Whole chain against a 200 Hz first-order response
+     - at most 3 % FS
+     - 0.499 % FS
+     - schematic, tt, an earlier run outside CI
+
+All rows except the whole chain are from the CI run of commit a7c9205 on
+2026-12-23.
 
 Timing
 ------
@@ -198,9 +287,33 @@ Read FEOUT and OUT at the end of phase 2, just before CLK rises.
 Model plots
 -----------
 
-The plots below come from the Python model, not from transistors.
+The plots below come from the Python model, not from transistors. They are
+written by ``make plots`` (``CORNER=tt``), which runs the block simulations
+that the model takes its parameters from at that corner, and were copied
+here from ``build/plots/tt``.
 
-MODEL_PLOTS
+The input noise in 0 to 200 Hz against the parasitic capacitance on each
+input is an estimate: it scales the 10 pF result of ``.noise`` in each phase,
+folded by the model (9.95 aF at 10 pF), with the noise gain of the input
+node.
+
+.. image:: model_resolution.png
+   :width: 60 %
+
+The filter's magnitude, phase and step response follow from its capacitors
+at the MIM corner of the run.
+
+.. image:: model_filter.png
+   :width: 60 %
+
+The spectrum of FEOUT and OUT for a mirror tilting by 200 fF at 37 Hz, with
+the sampled noise and the chop ripple, shows the ripple lines above 10 kHz. The
+model of this record predates the autozeroed filter OTA, so the ripple on
+OUT is that of the earlier chopped filter OTA; the transistor run of the
+offset bench gives at most 9 aF of ripple on OUT under mismatch.
+
+.. image:: model_mirror_spectrum.png
+   :width: 60 %
 
 Layout
 ------
@@ -215,4 +328,18 @@ cascodes interdigitated with dummies and guard rings.
 Limitations
 -----------
 
-UNMET
+The settling of FEOUT at the fast, hot corner with 10 pF misses its
+150 µV limit (169.7 µV), because the common-mode loop of the front end is
+still recovering from the charge step that the low MIM corner leaves on the
+input nodes.
+
+The whole chain runs in about 1.6 CPU hours per corner, so it is simulated
+only at tt outside CI, in a run made before the last changes of the filter.
+
+The noise figures are estimates from .noise in each phase, folded by the
+model, because ngspice has no periodic noise analysis. The noise misses the
+8 aF stretch aim at every corner.
+
+The stability bench reaches no operating point at the fast, hot corner with
+AVDD at 3.0 V and the extracted core, so the phase margins there are not
+measured.

@@ -38,42 +38,51 @@ SystemVerilog sequencer wakes the macro from power-down and raises READY.
 ## Results
 
 Every figure below is from the `signoff run signoff/rancap.toml` that
-`.ci/run` made on a clean clone of the commit "Cut the offset and front-end
-benches" on 2026-12-23, with the drawn and extracted ota_fc (capacitance
-only) in every bench and every other block from its schematic. "Worst" is
-the worst of the four corners of the locked limits (tt, ss_cold, ss_hot,
-ff_hot). The whole chain is from `make chain` at tt, outside CI.
+`.ci/run` made on a clean clone of commit a7c9205 ("Run the wake, active and
+clock benches at reltol 8e-5") on 2026-12-23, with the drawn ota_fc from its
+extracted netlist (capacitance only, fingers merged) in every bench and
+every other block from its schematic. "Worst" is the worst of the four
+corners of the locked limits (tt, ss_cold, ss_hot, ff_hot). The run ended
+SIGNOFF OPEN with 30 of 32 rows met, and its three planted faults were
+caught. The whole chain is from `make chain` at tt in an earlier work,
+outside CI.
 
 | row | limit | result | where |
 |---|---|---|---|
 | front-end gain, tt | 2.94 to 3.06 V/pF | 2.988 V/pF | tt |
 | front-end gain, every corner | 2.55 to 3.45 V/pF | 2.717 to 3.315 V/pF | the MIM corners move C_A |
-| gain change, 2 to 10 pF | at most 0.5 % | 0.133 % | worst, ff_hot |
-| INL over ±250 fF | at most 0.1 % FS | 0.0028 % FS | worst, ss_hot |
-| INL of the charge the filter holds | at most 0.1 % FS | 0.0045 % FS | worst, ss_hot |
-| settling over the last 100 ns, 2 and 10 pF | at most 150 uV | 186.6 uV, within 45 uV at the other corners | missed at ff_hot, see signoff/pending |
-| input noise, 0 to 200 Hz | at most 20 aF | 9.5 aF at tt, 12.8 aF | worst, ff_hot; estimate from .noise folded by the model |
-| residual offset, 3 sigma of 16 samples | at most 4 fF | 0.0012 fF | tt, mismatch |
+| gain change, 2 to 10 pF | at most 0.5 % | 0.134 % | worst, ff_hot |
+| INL over ±250 fF | at most 0.1 % FS | 0.0038 % FS | worst, ss_hot |
+| INL of the charge the filter holds | at most 0.1 % FS | 0.0054 % FS | worst, ss_hot |
+| settling over the last 100 ns, 2 and 10 pF | at most 150 uV | 169.7 uV | missed at ff_hot, see signoff/pending |
+| input noise, 0 to 200 Hz | at most 20 aF | 9.9 aF at tt, 12.75 aF | worst, ff_hot; estimate from .noise folded by the model |
+| residual offset, 3 sigma of 16 samples | at most 4 fF | 0.0005 fF | tt, mismatch |
+| offset of OUT in each chop state, 3 sigma of 16 samples | at most 4 fF | 0.68 fF | tt, mismatch |
+| ripple of OUT between chop states (stretch) | at most 25 aF | 8.97 aF | tt, worst of 16 samples |
 | offset with 2 and 10 pF on the pins | within ±4 fF | 0.68 fF | worst, tt |
 | READY after PD falls | at most 40 µs | 24.7 µs | every corner |
-| first sample after READY | at most 0.1 % FS | 0.0002 % FS | worst, ff_hot |
+| first sample after READY | at most 0.1 % FS | 0.0001 % FS | worst, ff_hot |
 | power-down current, 3.6 V, 85 °C | at most 1 µA | 0.60 µA | worst, ff_hot |
-| active current | at most 280 µA | 178.4 µA | tt, one chop period after READY |
+| active current | at most 280 µA | 178.0 µA | tt, one chop period after READY |
 | OTA gain, phase-2 network, 10 pF | at least 66 dB | 79.2 dB | worst, ff_hot |
 | OTA gain-bandwidth | at least 15 MHz | 27.5 MHz | worst, ss_hot |
 | differential phase margin | at least 60° | 66.2° | worst, ss_cold (VMID buffer) |
 | common-mode phase margin | at least 45° | 81.7° | worst, ss_hot |
-| clock gap, filter early lead, chop edge | at least 5, 5 and 15 ns | 12.1, 11.5 and 23.3 ns | worst, ss_cold |
+| model against transistors, five ΔC values | at most 0.2 % FS | 0.022 % FS | worst, tt |
+| clock gap, filter early lead, chop edge | at least 5, 5 and 15 ns | 12.1, 11.5 and 23.4 ns | worst, ss_cold |
+| sequencer testbench mismatches, unknown outputs after reset | 0 and 0 | 0 and 0 | RTL and gate netlist |
+| sequencer flow violations, setup and hold slack | 0, at least 0 and 0 ns | 0, 599.5 ns and 0.130 ns | slow and fast corners, 5 % derate |
 | whole chain against a 200 Hz response | at most 3 % FS | 0.499 % FS | tt, `make chain`, not in CI (see signoff/pending) |
 
 The stretch rows are printed and gate nothing: INL and the filter's held
 charge meet the 0.03 % stretch, and noise misses the 8 aF stretch at every
 corner.
 
-The whole macro simulates at about 10 CPU seconds per simulated microsecond
-(wake bench, 56 us, from the CI run below, eight runs at a time on 8 cores),
-against the 2 s aimed for. The chain run at tt took 156 CPU minutes for
-840 us, 11.2 s per microsecond on the loaded machine.
+The whole macro simulates at about 5.6 CPU seconds per simulated
+microsecond (wake bench, 56 us, from the CI run below, eight runs at a time
+on 8 cores), against the 2 s aimed for. The chain run at tt of an earlier
+work, before the fingers of the extracted core were merged, took 156 CPU
+minutes for 840 us, 11.2 s per microsecond on a loaded machine.
 
 ## Drawn core
 
@@ -126,6 +135,7 @@ SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh machine:
 | `make typical` | builds the sequencer and its gate netlist, then runs every bench of the whole macro at the typical corner and prints its figures |
 | `make test` | builds the same, installs pytest in `build/venv` and runs the tests of the model and the measurement scripts |
 | `make layout` | draws the front-end core ota_fc on the kit's PCells into `build/layout/ota_fc.gds`, extracts it with `signoff extract` and merges its parallel fingers into `build/layout/ota_fc_merged.spice`, the netlist every bench simulates |
+| `make plots` | installs matplotlib in `build/venv` and writes the model's records (resolution against parasitic, filter response, mirror spectrum) to `build/plots/tt`, outside CI; the datasheet shows copies |
 | `make logic` | runs the sequencer's self-checking testbench and reset test in Icarus, on the RTL and on its gate netlist |
 | `make flow` | takes the sequencer through the stock OpenROAD flow to a routed block, runs the kit's DRC and antenna rules on it and times it at the slow and fast corners |
 | `make chain` | runs the whole chain over one filter time constant at one corner (`CORNER=tt` by default), outside CI |
@@ -161,29 +171,30 @@ Run time of each bench over all its runs, from the run folders of the CI run
 above (`python3 scripts/bench_times.py`, the time from each run's command
 file to its last log line). Every run is one ngspice thread, and signoff ran
 eight at a time on 8 cores, so each figure is close to its CPU time on that
-loaded machine. The whole `.ci/run` took 29.9 minutes of wall time and
-199 CPU minutes (user time of the whole job), within the 240 CPU minutes
+loaded machine. The whole `.ci/run` took 23.8 minutes of wall time and
+161 CPU minutes (user time of the whole job), within the 240 CPU minutes
 that a 2-core CI machine allows.
 
 | bench | runs | time, s | longest run, s |
 |---|---|---|---|
-| wake | 4 | 2226 | 567 |
-| offset | 16 (mismatch at tt) | 2167 | 152 |
-| gain | 4 | 1918 | 495 |
-| inl | 4 | 1585 | 413 |
-| offset_unequal | 4 | 1541 | 400 |
-| frontend | 4 | 971 | 266 |
-| active | 1 | 940 | 940 |
-| powerdown | 4 | 400 | 120 |
-| clock | 4 | 118 | 31 |
-| stability | 4 | 63 | 21 |
-| vref | 4 | 59 | 16 |
-| ota_cm | 4 | 23 | 8 |
-| ota, bias | 4 each | 7 and 3 | 2 |
-| all | 65 | 12021 | |
+| offset | 16 (mismatch at tt) | 2945 | 191 |
+| wake | 4 | 1254 | 323 |
+| gain | 4 | 1059 | 279 |
+| inl | 4 | 880 | 236 |
+| offset_unequal | 4 | 766 | 201 |
+| active | 1 | 590 | 590 |
+| frontend | 4 | 512 | 133 |
+| powerdown | 4 | 257 | 81 |
+| clock | 4 | 108 | 28 |
+| vref | 4 | 54 | 14 |
+| stability | 4 | 46 | 17 |
+| ota_cm, ota, bias | 4 each | 8, 3 and 3 | 2 |
+| all | 65 | 8484 | |
 
-The noise bench is a command bench with no run folder of this kind, and
-takes about 15 s over its four corners.
+The noise, model, logic and flow benches are command benches with no run
+folder of this kind and are not in the table: the model bench takes about
+15 CPU minutes over its four corners (one front-end transient each), the
+flow about 2 minutes, and noise and logic seconds.
 
 The chain bench (`make chain`) is not in CI, because one run over a filter
 time constant took 156 CPU minutes at tt.
