@@ -549,7 +549,10 @@ operating point at ff_hot_lv with the extracted core (gmin and source
 stepping and the transient start all failed, also with 1000 iterations or
 gmin 1e-10 and 1e-11), while the schematic core passed there with 72.2°
 of differential margin in an earlier run. That case stays open in
-signoff/pending. The settling row was not read at the crossings.
+signoff/pending. The settling row was not read at the crossings. These
+runs were made before the filter OTA was autozeroed, so the front-end and
+stability figures of the table hold the chopped filter OTA, and the crossings
+have not been repeated with the autozeroed filter.
 
 .. list-table::
    :header-rows: 1
