@@ -45,7 +45,7 @@ chain: rtl
 	signoff sim benches/long.toml chain --corner $(or $(CORNER),tt)
 
 # Each block's shortest bench at the crossing corners, outside CI
-CROSSING_BENCHES := clock ota stability vref bias frontend
+CROSSING_BENCHES := clock ota stability vref bias frontend offset gain
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ff_hot_rc_high ss_cold_rc_low
 crossing: rtl layout
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \

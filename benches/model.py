@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from datetime import date
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,7 @@ STATES = ("a", "b")
 
 # bench loads
 PIN_PARASITIC_F = 10e-12
+NOISE_PARASITICS_F = (0.0, 2e-12, 5e-12, 10e-12, 20e-12)
 SENSOR_BASE_F = 1e-12
 FEOUT_PIN_F = 1e-12
 
@@ -240,47 +242,107 @@ def fmt(value):
     return f"{value:.6g}"
 
 
-def write_records(folder, target, caps, front_end, temperature):
-    """Resolution against parasitic, the filter response and a mirror spectrum, as PNGs."""
-    import noise as noise_bench
-    from rancap_model import noise, plots, records
+def run_name(corner):
+    """Corner, date and commit of this run, for the titles of the records."""
+    def git(*words):
+        return subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = git("rev-parse", "--short", "HEAD") or "no commit"
+    changed = " with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no") else ""
+    return f"model_records at {corner}, {date.today()}, {commit}{changed}"
 
-    # .noise in each phase at 10 pF
+
+def phase_noise(folder, c_pin):
+    """Variance of the reset and amplify phases from .noise with c_pin on each input, in V^2."""
+    import noise as noise_bench
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    reset = noise_bench.run_phase("reset", folder, header, netlist)
-    amplify = noise_bench.run_phase("amplify", folder, header, netlist)
+    pin = f"{c_pin * 1e12:g}p"
+    return (noise_bench.run_phase("reset", folder, header, netlist, pin),
+            noise_bench.run_phase("amplify", folder, header, netlist, pin))
+
+
+def write_records(folder, target, caps, front_end, temperature, origin):
+    """Resolution against parasitic, the filter response and a mirror spectrum, as PNGs."""
+    from rancap_model import filter_offset, noise, plots, records
+
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    name = run_name(corner)
+    target.mkdir(parents=True, exist_ok=True)
     c_feedback = (caps["c_a_p"] + caps["c_a_n"]) / 2
     c_reference = (caps["c_r_p"] + caps["c_r_n"]) / 2
     c_filter = caps["c_filter_1"]
+    c_integrate = caps["c_filter_3"]
+    c_fixed = front_end.c_node_other + c_feedback + c_reference + SENSOR_BASE_F
     filter_variance = noise.filter_ktc_variance(c_filter, c_filter, temperature)
     gain = transfer.gain_v_per_f(front_end)
 
-    # resolution from 0 to 20 pF
-    corner = os.environ.get("SIGNOFF_CORNER", "corner")
-    target.mkdir(parents=True, exist_ok=True)
+    # .noise in each phase at every pin parasitic of the check
+    measured = {}
+    for c_pin in NOISE_PARASITICS_F:
+        reset, amplify = phase_noise(folder, c_pin)
+        print(f"model: {c_pin * 1e12:g} pF, reset {np.sqrt(reset) * 1e6:.4g} uV, "
+              f"amplify {np.sqrt(amplify) * 1e6:.4g} uV", flush=True)
+        measured[c_pin] = records.folded_af(reset, amplify, c_fixed + c_pin, c_feedback, filter_variance,
+                                            gain, F_CHOP * 2, 200.0)
+        if c_pin == PIN_PARASITIC_F:
+            reference = (reset, amplify)
+
+    # model curve scaled from the 10 pF result
     parasitic = np.linspace(0, 20e-12, 41)
-    resolution = records.resolution_af(parasitic, reset, amplify, front_end.c_node_other, c_feedback,
+    resolution = records.resolution_af(parasitic, *reference, front_end.c_node_other, c_feedback,
                                        c_reference, SENSOR_BASE_F, filter_variance, gain,
                                        PIN_PARASITIC_F, F_CHOP * 2, 200.0)
-    note = f"model at {corner}, estimate from .noise in each phase"
-    plots.resolution(target / "resolution.png", parasitic, resolution, note)
+    points = np.array(list(measured))
+    plots.resolution(target / "resolution.png", parasitic, resolution, points,
+                     np.array([measured[c_pin] for c_pin in points]), origin,
+                     f"{name}\nestimates from .noise in each phase, folded by the model")
+    for c_pin in points:
+        label = f"{c_pin * 1e12:g}pf"
+        print(f"noise_{label}_{origin}_af = {fmt(measured[c_pin])}")
+        print(f"noise_{label}_model_af = {fmt(float(np.interp(c_pin, parasitic, resolution)))}")
+    print("noise_*_af figures are estimates from .noise in each phase, folded by the model")
 
     # filter magnitude, phase and step
-    plots.filter_response(target / "filter.png", c_filter, c_filter, caps["c_filter_3"], F_CHOP * 2,
-                          f"model at {corner}, capacitors at the MIM corner")
+    plots.filter_response(target / "filter.png", c_filter, c_filter, c_integrate, F_CHOP * 2,
+                          f"{name}\nmodel, capacitors at the MIM corner of the run,\n"
+                          "each chop state's last sample dumped in the next state")
 
-    # three seconds of a 37 Hz tilt of 200 fF, C_R pair mismatch of one sigma as chop ripple
+    # front-end step between chop states from one sigma of C_R pair mismatch
     sample_noise = np.sqrt(noise.frontend_sample_variance(
-        reset, amplify, front_end.c_node_other + c_feedback + c_reference + SENSOR_BASE_F
-        + PIN_PARASITIC_F, c_feedback))
-    ripple = MIM_MATCHING * np.sqrt(2 / (c_reference / MIM_DENSITY)) * c_reference \
+        *reference, c_fixed + PIN_PARASITIC_F, c_feedback))
+    chop_amplitude = MIM_MATCHING * np.sqrt(2 / (c_reference / MIM_DENSITY)) * c_reference \
         * front_end.v_reference / c_feedback
-    _, feout = records.mirror_record(3.0, F_SAMPLE, 200e-15, 37.0, gain, sample_noise, ripple)
-    out = records.filtered_record(feout, c_filter, c_filter, caps["c_filter_3"])
+
+    # filter branch pairs against the FEOUT common mode, one sigma
+    common = np.mean([transfer.side_charge(SENSOR_BASE_F, c_r, front_end.v_excitation,
+                                           front_end.v_reference) / c_a
+                      for c_r, c_a in ((caps["c_r_p"], caps["c_a_p"]), (caps["c_r_n"], caps["c_a_n"]))])
+    branch = filter_offset.branch_step(common, MIM_MATCHING / np.sqrt(c_filter / MIM_DENSITY))
+
+    # The OTA offset and the switch charge left by the autozero shift OUT alike
+    # in both chop states, so they add no line and stay out of the record.
+    offset_share = filter_offset.offset_to_out(front_end.amplifier.gain_small_signal, c_filter, c_filter)
+    out_ripple = filter_offset.out_ripple(2 * chop_amplitude, branch, c_filter, c_filter, c_integrate)
+
+    # three seconds of a 37 Hz tilt of 200 fF
+    _, feout = records.mirror_record(3.0, F_SAMPLE, 200e-15, 37.0, gain, sample_noise, chop_amplitude)
+    out = records.filtered_record(feout, c_filter, c_filter, c_integrate, branch)
+    _, quiet = records.mirror_record(0.02, F_SAMPLE, 0.0, 37.0, gain, 0.0, chop_amplitude)
+    quiet_out = records.filtered_record(quiet, c_filter, c_filter, c_integrate, branch)
+    record_ripple = abs(records.chop_step(quiet_out[-100:]))
     plots.mirror_spectrum(target / "mirror_spectrum.png", feout, out, F_SAMPLE, F_CHOP * 2,
-                          f"model at {corner}: 200 fF at 37 Hz, sampled noise and chop ripple")
-    print(f"resolution_10pf_model_af = {fmt(float(np.interp(10e-12, parasitic, resolution)))}")
-    print(f"chop_ripple_model_uv = {fmt(ripple * 1e6)}")
+                          f"{name}\nmodel: 200 fF at 37 Hz, sampled noise, chop steps at one sigma, "
+                          f"autozeroed filter\nstep of OUT between chop states {out_ripple / gain * 1e18:.2f} aF, one sigma")
+
+    print(f"feout_chop_step_model_uv = {fmt(2 * chop_amplitude * 1e6)}")
+    print(f"filter_branch_step_model_uv = {fmt(branch * 1e6)}")
+    print(f"feout_common_model_mv = {fmt(common * 1e3)}")
+    print(f"filter_chop_transfer_model = {fmt(filter_offset.chop_transfer(c_filter, c_filter, c_integrate))}")
+    print(f"out_ripple_model_af = {fmt(out_ripple / gain * 1e18)}")
+    print(f"out_ripple_record_af = {fmt(record_ripple / gain * 1e18)}")
+    print(f"filter_offset_to_out_model_db = {fmt(20 * np.log10(offset_share))}")
+    print(f"out_offset_per_mv_model_af = {fmt(1e-3 * offset_share / gain * 1e18)}")
+    print("out_ripple_model_af is one sigma of C_R and filter branch mismatch; out_offset_per_mv_model_af "
+          "is OUT for 1 mV of filter OTA offset after the autozero, input-referred")
 
 
 def main():
@@ -346,8 +408,8 @@ def main():
 
     # records too long for the transistors, in place of the comparison
     if records_target is not None:
-        print("model: records from the model only, no transistor transient", flush=True)
-        write_records(folder, records_target, caps, front_end, temperature)
+        print("model: records from the model and .noise, no transistor transient", flush=True)
+        write_records(folder, records_target, caps, front_end, temperature, origin)
         return
 
     # transistors, one transient through the five levels

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Front-end noise from .noise in each phase, folded by the model."""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +16,7 @@ import model as model_bench  # noqa: E402
 
 FILTER_UPDATE_HZ = 125e3
 BAND_HZ = 200.0
+WORKING_POINT_V = 0.05
 F_LOW = 1e3             # autozero and chopper remove what lies below the sample rate's reach
 
 PHASES = {
@@ -24,7 +26,7 @@ PHASES = {
 SWITCHES = ["p1", "p2", "pa", "pb", "paz", "prst", "pamp"]
 
 
-def deck_text(phase, header, netlist):
+def deck_text(phase, header, netlist, c_pin="10p"):
     setting = PHASES[phase]
     lines = [f"Rancap front-end noise in the {phase} phase",
              f".include {header}", f".include {netlist}",
@@ -33,7 +35,7 @@ def deck_text(phase, header, netlist):
              " paz pazb prst prstb pamp pampb pd pdb avdd 0 frontend",
              "vavdd avdd 0 {vdd}", "vvex vex 0 dc {vex} ac 1", "vvmid vmid 0 {vex/2}",
              "iibias avdd ibias 10u", "vpd pd 0 0", "vpdb pdb 0 {vdd}",
-             "c1 exc inp 1p", "c2 exc inn 1p", "cpp inp 0 10p", "cpn inn 0 10p",
+             "c1 exc inp 1p", "c2 exc inn 1p", f"cpp inp 0 {c_pin}", f"cpn inn 0 {c_pin}",
              "cfp feoutp 0 1.25p", "cfn feoutn 0 1.25p"]
 
     # hold every switch in its phase state
@@ -42,11 +44,20 @@ def deck_text(phase, header, netlist):
         lines.append(f"v{name} {name} 0 {{{'vdd' if high else 0}}}")
         lines.append(f"v{name}b {name}b 0 {{{0 if high else 'vdd'}}}")
 
-    # give the floating input nodes a DC path that the autozero would give
+    # hold the operating point where the sampled loops keep it
+    # The switched-capacitor CMFB leaves its sense node with no DC path, and gmin
+    # beats a 1 Tohm feedback, so the operating point settled with FEOUT at a rail
+    # and the OTA added no noise. 1 TH inductors close the feedback and set the
+    # sense node where its refresh would, clamped to the rails, and are open at
+    # every frequency of the analysis.
     if setting["feedback"]:
-        lines += ["rdcp feoutp inp 1e12", "rdcn feoutn inn 1e12"]
+        lines += ["ldcp feoutp inp 1e12", "ldcn feoutn inn 1e12"]
+    lines += ["bhold hold 0 v = max(0, min({vdd}, v(xfe.vbcm) + 0.5*(v(xfe.xp) + v(xfe.xn)) - v(vmid)))",
+              "lhold hold xfe.cmsense 1e12"]
 
     lines += [".control", "set num_threads=1",
+              "op", "let common = 0.5 * (v(xfe.xp) + v(xfe.xn)) - v(vmid)",
+              "echo \"input_common_offset_v = $&common\"",
               f"noise {setting['output']} vvex dec 20 100 10g",
               "setplot noise1", "wrdata spectrum.txt onoise_spectrum", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -61,16 +72,30 @@ def spiceinit_text():
     return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in names)
 
 
-def run_phase(phase, folder, header, netlist):
-    deck = folder / f"noise_{phase}.sp"
-    deck.write_text(deck_text(phase, header, netlist))
+def run_phase(phase, folder, header, netlist, c_pin="10p"):
+    name = f"noise_{phase}" if c_pin == "10p" else f"noise_{phase}_{c_pin}"
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(phase, header, netlist, c_pin))
     (folder / "spectrum.txt").unlink(missing_ok=True)
-    print(f"running .noise in the {phase} phase", flush=True)
+    print(f"running .noise in the {phase} phase with {c_pin} on each pin", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             capture_output=True, text=True, timeout=1800)
-    (folder / f"noise_{phase}.log").write_text(result.stdout + result.stderr)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or not (folder / "spectrum.txt").is_file():
-        raise RuntimeError(f"ngspice failed in the {phase} phase; see noise_{phase}.log")
+        raise RuntimeError(f"ngspice failed in the {phase} phase; see {name}.log")
+
+    # reject an operating point off the working point
+    if "stepping failed" in log and "stepping completed" not in log:
+        raise RuntimeError(f"no direct operating point in the {phase} phase; see {name}.log")
+    found = re.findall(r"input_common_offset_v = (\S+)", log)
+    if len(found) != 1:
+        raise RuntimeError(f"no input common mode printed in the {phase} phase; see {name}.log")
+    offset = float(found[0])
+    print(f"{phase}: input common mode {offset * 1e3:.3g} mV from VMID", flush=True)
+    if not abs(offset) < WORKING_POINT_V:
+        raise RuntimeError(f"input common mode {offset * 1e3:.3g} mV from VMID in the {phase} phase; "
+                           f"see {name}.log")
     data = np.loadtxt(folder / "spectrum.txt")
     if data.ndim != 2 or data.shape[1] < 2:
         raise RuntimeError(f"no spectrum written in the {phase} phase")

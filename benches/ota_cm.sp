@@ -34,14 +34,15 @@ xc1n outn vmid cap_cmim w=12.91u l=12.91u
 cpinp outp 0 1p
 cpinn outn 0 1p
 
-* cmfb sensing in phase 1, refreshed in phase 2
-xcmfb inp inn vcmc vmid vbcm p1 p1b p2 p2b avdd 0 cmfb_sc
+* cmfb sensing in phase 1, refreshed in phase 2, and its amplifier
+xcmfb inp inn sense vmid vbcm p1 p1b p2 p2b avdd 0 cmfb_sc
+xcma sense vbcm vcmc 0 avdd avdd 0 cmfb_amp
 
-* initial island charge
-* The operating point puts the island where the refresh would leave it. The
-* 1 Gohm path has a 1 ms time constant with the island, so the transient is not touched.
-bisland islanddc 0 v = v(vbcm) + 0.5*(v(inp) + v(inn)) - v(vmid)
-risland islanddc vcmc 1g
+* initial sense-node charge
+* The operating point puts the sense node where the refresh would leave it. The
+* 1 Gohm path has a 1 ms time constant with the node, so the transient is not touched.
+bsense sensedc 0 v = v(vbcm) + 0.5*(v(inp) + v(inn)) - v(vmid)
+rsense sensedc sense 1g
 .ends fe_core
 
 * supplies and references

@@ -40,14 +40,18 @@ xc1n outn vmid cap_cmim w=12.91u l=12.91u
 cpinp outp 0 1p
 cpinn outn 0 1p
 
-* cmfb on the input nodes, refreshed in phase 2
-xcmfb inp inn island vmid vbcm p1 p1b p2 p2b avdd 0 cmfb_sc
+* cmfb on the input nodes, refreshed in phase 2, and its amplifier
+xcmfb inp inn sense vmid vbcm p1 p1b p2 p2b avdd 0 cmfb_sc
+xcma sense vbcm island 0 avdd avdd 0 cmfb_amp
 
-* DC operating point: 1 TH inductors, open above 1 Hz, tie each output to its feedback input and the CMFB island to the level its refresh sets
+* DC operating point: 1 TH inductors, open above 1 Hz, tie each output to its feedback input and the CMFB sense node to the level its refresh sets
+* The level is clamped to the rails, because an ideal source above AVDD drives
+* current through the off sense switches' junctions into vbcm and holds a
+* second solution with every node above AVDD.
 lfbp outp inn 1e12
 lfbn outn inp 1e12
-bisland islanddc 0 v = v(vbcm) + 0.5*(v(inp) + v(inn)) - v(vmid)
-lisland islanddc island 1e12
+bsense sensedc 0 v = max(0, min({vdd}, v(vbcm) + 0.5*(v(inp) + v(inn)) - v(vmid)))
+lsense sensedc sense 1e12
 .ends fe_loop
 
 * filter OTA in its autozero (p1) or integrating (p2) state, CMFB on the OTA side
@@ -170,6 +174,22 @@ set num_threads=1
 save all
 op
 
+* check the working point of each front-end loop
+* An input common mode more than 50 mV from VMID marks a wrong solution, and
+* its margins then print as the failed-measure sentinel.
+set opbad = 0
+foreach loop xp1big xp1small xp2big xp2small
+  let cmoff = 0.5 * (v({$loop}.inp) + v({$loop}.inn)) - v(vmid)
+  let cmoffmv = cmoff * 1000
+  echo "loop $loop: input common mode $&cmoffmv mV from VMID"
+  if abs(cmoff) > 0.05
+    set opbad = 1
+  end
+end
+if $opbad > 0
+  echo "error: a front-end loop is outside its working point, no margin is read"
+end
+
 * voltage injection at every break
 * Each break has a series voltage source and a shunt current source, and the two
 * runs are combined as Middlebrook's T = (Tv Ti - 1) / (Tv + Ti + 2).
@@ -232,6 +252,10 @@ foreach loop xp1big xp1small xp2big xp2small xlpfaz xlpfint
   meas ac phc find tcph when tcmag=1 cross=last
   let pmd = 180 + phd
   let pmc = 180 + phc
+  if $opbad > 0
+    let pmd = -820
+    let pmc = -820
+  end
   let ugfd_mhz = ugfd / 1e6
   let ugfc_mhz = ugfc / 1e6
   let tdlow = tdmag[0]

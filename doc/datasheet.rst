@@ -287,30 +287,69 @@ Read FEOUT and OUT at the end of phase 2, just before CLK rises.
 Model plots
 -----------
 
-The plots below come from the Python model, not from transistors. They are
-written by ``make plots`` (``CORNER=tt``), which runs the block simulations
-that the model takes its parameters from at that corner, and were copied
-here from ``build/plots/tt``.
+The plots below come from the Python model, and the noise points from
+``.noise`` of the front end. They were made at tt on 2026-12-23 by the
+``model_records`` bench that ``make plots`` runs (``signoff sim
+benches/long.toml model_records --corner tt``), on a copy of commit
+1aa9c78743a74958524d82c5adb367e8efc006b8 with the model changes that came
+with these plots and the drawn ota_fc of ``build/layout``, and were copied
+here from ``build/plots/tt``. Each plot names its run in its title.
 
 The input noise in 0 to 200 Hz against the parasitic capacitance on each
-input is an estimate: it scales the 10 pF result of ``.noise`` in each phase,
-folded by the model (9.95 aF at 10 pF), with the noise gain of the input
-node.
+input is an estimate, because ngspice has no periodic noise analysis:
+``.noise`` in the reset and the amplify phase, folded into the band by the
+model. The dots are ``.noise`` of the front end with the extracted ota_fc at
+each parasitic, and the line is the model, which scales the 10 pF result
+with the noise gain of the input node. The model is within 3 % of the dots
+from 5 to 20 pF and reads 15 % low at 0 pF, where the reset-phase noise
+rises faster than the 1/C law that the model assumes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parasitic per input
+     - .noise, folded
+     - Model curve
+   * - 0 pF
+     - 10.33 aF
+     - 8.81 aF
+   * - 2 pF
+     - 10.06 aF
+     - 9.60 aF
+   * - 5 pF
+     - 10.80 aF
+     - 10.69 aF
+   * - 10 pF
+     - 12.29 aF
+     - 12.29 aF
+   * - 20 pF
+     - 15.25 aF
+     - 14.98 aF
 
 .. image:: model_resolution.png
    :width: 60 %
 
 The filter's magnitude, phase and step response follow from its capacitors
-at the MIM corner of the run.
+at the MIM corner of the run. Each chop state's last front-end sample is
+held on a branch pair and dumped in the first phase 2 of the next state, so
+OUT follows FEOUT one update (8 µs) later.
 
 .. image:: model_filter.png
    :width: 60 %
 
-The spectrum of FEOUT and OUT for a mirror tilting by 200 fF at 37 Hz, with
-the sampled noise and the chop ripple, shows the ripple lines above 10 kHz. The
-model of this record predates the autozeroed filter OTA, so the ripple on
-OUT is that of the earlier chopped filter OTA; the transistor run of the
-offset bench gives at most 9 aF of ripple on OUT under mismatch.
+The spectrum of FEOUT and OUT for a mirror tilting by 200 fF at 37 Hz
+carries the sampled noise and one sigma of two steps between the chop
+states. The mismatch of the C_R pair steps FEOUT by 1.64 mV, and the
+mismatch of the filter's two branch pairs turns the 3.0 mV by which the
+FEOUT common mode sits off VMID into a step of 4.6 µV at the filter input.
+The filter passes a step between chop states with (C1/C3) / (2 - C1/C3),
+0.0051, so OUT steps by 2.78 aF at one sigma, the line marked at 62.5 kHz.
+Three sigma gives 8.3 aF, against 0.13 to 8.97 aF in the 16 mismatch
+samples of the offset bench. The
+autozero leaves the offset of the filter OTA on OUT divided by the OTA gain
+(-73.7 dB, 0.07 aF per mV) and alike in both chop states, so it adds no
+line. The offset of OUT under mismatch is not in the model, and the offset
+bench gives 0.68 fF for it.
 
 .. image:: model_mirror_spectrum.png
    :width: 60 %

@@ -481,78 +481,125 @@ At the sample the input common mode still rose 160 uV per 100 ns, vcmc
 187 uV through the 0.5 pF sensor imbalance and the OTA's own common-mode
 rejection under the 0.83 V output.
 
-A common-mode amplifier between the sense capacitors and vcmc was tried: a
-pmos pair against vbcm into a diode of two sink fingers at their current
-density, 30 uA from AVDD in all. It took the sink gates off the sense
-capacitors (0.99 of the step reached the pair) and gave 1.4 into vcmc, so
-the phase-2 loop settled with 153 ns at ff_hot. The input common mode then
-rested 11.6 mV below VMID at ff_hot in both phases, from the amplifier's
-systematic offset; the phase-2 step stayed 0.3 mV. A first version at half
-the current stopped the 2 pF gain run at ff_hot with 'timestep too small' at
-4.05 us and left 53 degrees of common-mode margin at ss_hot. With the
-amplifier in the stability bench the worst common-mode margin at ss_hot was
-67.0 degrees (phase 1, 2 pF; 81.7 before), but at ff_hot the operating point
-of the four front-end loops lands above AVDD and no margin is read, so the
-amplifier is not adopted and the settling row stays open (signoff/pending).
-These runs used the netlist before the merged fingers and the later chop
-delay, and the ota_cm, noise, wake, power-down and active benches were not
-run with the amplifier. The amplifier is not in the repository.
+A common-mode amplifier (``cmfb_amp``) between the sense capacitors and
+vcmc now closes the loop: a pmos pair against vbcm into a diode of two sink
+fingers at their current density, 30 uA from AVDD in all. It takes the sink
+gates off the sense capacitors (0.99 of the step reaches the pair) and gives
+1.4 into vcmc, so the phase-2 loop settles with about 150 ns at ff_hot. The
+input common mode rests below VMID by the amplifier's systematic offset,
+4 mV in the stability bench's operating point and 2 to 21 mV in the ota_cm
+transient (ff_hot the largest), the same in both phases, so it moves no
+charge between them. A first version at half the current stopped the 2 pF
+gain run at ff_hot with 'timestep too small' at 4.05 us and left 53 degrees
+of common-mode margin at ss_hot.
+
+The first trial of the amplifier was set aside because the stability bench
+found no margin at ff_hot. Its operating point had landed on a second
+solution of the DC loop that the bench closes through its 1 TH ties, with
+the inputs at 3.76 V, vbcm at 4.04 V and the sense node at 6.3 V, all above
+AVDD, and the low-frequency loop gain of every front-end loop at 0.05. The
+sense node takes its DC level from an ideal source (vbcm plus the input
+common mode less VMID), and above AVDD that source drives current through
+the junctions of the off sense switches into vbcm, which raises the level
+again. Newton reached that solution from zero with the extracted core, and
+later in one loop at the slow, cold, 3.6 V crossing. The level is now
+clamped to the rails, and every front-end loop lands in its working point,
+2 to 4 mV below VMID. The bench prints each loop's input common mode, and a
+loop more than 50 mV from VMID prints the failed-measure sentinel as its
+margins. The clamp also gives the fast, hot, 3.0 V crossing its operating
+point (see the crossing runs).
+
+The runs below were made with ``signoff sim signoff/rancap.toml BENCH
+--corner CORNER`` on the present netlist (extracted core with merged
+fingers, autozeroed filter OTA) with and without the amplifier. The figures
+without it are from the CI run of a7c9205.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Settling at 10 pF, uV, switched-capacitor CMFB alone
+     - Settling, uV, without the amplifier
      - With the amplifier
-     - At 2 pF, with the amplifier
-     - Gain change, %, switched-capacitor CMFB alone
-     - With the amplifier
+     - Gain change 2 to 10 pF, %, without
+     - With
+     - Worst common-mode margin, deg, with
    * - tt
-     - 22.7 to 33.4
-     - 10.2 to 14.1
-     - 2.4 to 2.5
+     - 33.4
+     - 11.5
      - 0.090
-     - 0.087
+     - 0.085
+     - 70.0
    * - ss_cold
-     - 21.3 to 25.2
-     - 1.2 to 2.5
-     - 2.2
+     - 25.2
+     - 3.8
      - 0.071
-     - 0.076
+     - 0.075
+     - 69.2
    * - ss_hot
-     - 26.2 to 36.1
-     - 12.6 to 19.8
-     - 1.4 to 1.6
+     - 36.1
+     - 13.5
      - 0.074
-     - 0.090
+     - 0.087
+     - 67.0
    * - ff_hot
-     - 157.2 to 186.6
-     - 55.5 to 67.1
-     - 2.3 to 2.5
-     - 0.133
-     - 0.101
+     - 169.7
+     - 62.8
+     - 0.134
+     - 0.103
+     - 70.0
+
+With the amplifier the input common-mode step after 0.15 pC (ota_cm bench)
+is at most 0.32 mV (ss_hot), the active current rises from 178 to 210 uA at
+tt, the power-down current stays 0.60 uA at ff_hot, and the input noise at
+ff_hot is 10.4 aF.
+
+Noise bench operating point
+---------------------------
+
+The noise bench read 9.9 aF at tt and 12.75 aF at ff_hot in the CI run of
+a7c9205 from decks whose operating point was wrong. In the amplify phase
+ngspice found no operating point by gmin or source stepping and fell back
+to its transient start, which left FEOUT at 3.30 V and the input nodes at
+0.72 V with 10 pF, so the OTA was railed and added no noise (the amplify
+figure was the kT/C of the 1.25 pF loads). The reset phase converged with
+the common mode at 0.17 V instead of VMID. The switched-capacitor CMFB
+gives its sense node no DC path, and gmin overpowers the 1 Tohm feedback
+resistors that the decks used. The check of the resolution curve against
+.noise at several parasitics found it, because the figures jumped with the
+parasitic.
+
+The decks now close the feedback with 1 TH inductors and set the sense node
+of the common-mode amplifier where its refresh would leave it, clamped to
+the rails, as the stability bench does. The bench prints the input common
+mode against VMID in each phase and stops with an error beyond 50 mV. The
+input noise at 10 pF is now 12.24 aF at tt and 13.81 aF at ss_hot (noise
+bench with the common-mode amplifier), within the 20 aF row and further
+from the 8 aF stretch.
 
 Crossing runs
 -------------
 
 Each block's shortest bench was run once outside CI with
 ``signoff sim benches/crossing.toml BENCH --corner CORNER`` (``make
-crossing``), with the extracted ota_fc (merged fingers) and the chop delay
-behind the latch. The crossing corners are slow and cold at AVDD 3.6 V with
-DVDD 1.08 V (ss_cold_hv), fast and hot at AVDD 3.0 V with DVDD 1.08 V
-(ff_hot_lv), and the passives against the transistors: MIM and poly at
-their high corner with fast MOS (ff_hot_rc_high) and at their low corner
-with slow MOS (ss_cold_rc_low). The locked ss corners already hold high
-passives with slow MOS, and ff_hot low passives with fast MOS. No block
-stopped working or missed a row. The stability bench did not reach its
-operating point at ff_hot_lv with the extracted core (gmin and source
-stepping and the transient start all failed, also with 1000 iterations or
-gmin 1e-10 and 1e-11), while the schematic core passed there with 72.2°
-of differential margin in an earlier run. That case stays open in
-signoff/pending. The settling row was not read at the crossings. These
-runs were made before the filter OTA was autozeroed, so the front-end and
-stability figures of the table hold the chopped filter OTA, and the crossings
-have not been repeated with the autozeroed filter.
+crossing``), on the present netlist: the extracted ota_fc (merged fingers),
+the chop delay behind the latch, the autozeroed filter OTA and the
+common-mode amplifier of the front end. The crossing corners are slow and
+cold at AVDD 3.6 V with DVDD 1.08 V (ss_cold_hv), fast and hot at AVDD
+3.0 V with DVDD 1.08 V (ff_hot_lv), and the passives against the
+transistors: MIM and poly at their high corner with fast MOS
+(ff_hot_rc_high) and at their low corner with slow MOS (ss_cold_rc_low). The
+locked ss corners already hold high passives with slow MOS, and ff_hot low
+passives with fast MOS. The offset bench runs without mismatch here, so its
+OUT figures show the filter working at each crossing, not its spread.
+
+No block stopped working or missed a row. The gain bench at ss_cold_rc_low
+stopped with 'timestep too small' at 11.03 us on the bench's clock driver
+at reltol 1e-4 and finished at 8e-5 (see the entry on transient stops). The
+stability bench found no operating point at ff_hot_lv in the earlier
+crossing runs, and one front-end loop at ss_cold_hv landed on the second
+DC solution described under front-end settling at ff_hot, before the sense
+level of the bench was clamped to the rails. With the clamp every loop
+lands in its working point at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -562,58 +609,83 @@ have not been repeated with the autozeroed filter.
      - ff_hot_lv
      - ff_hot_rc_high
      - ss_cold_rc_low
-   * - Clock gap, ns (level shifters included)
-     - 10.0
-     - 16.4
-     - 13.6
-     - 12.1
+   * - Clock gap, ns
+     - 10.02
+     - 16.39
+     - 13.61
+     - 12.06
    * - Filter early lead, ns
-     - 9.5
-     - 16.2
+     - 9.503
+     - 16.18
      - 13.4
-     - 11.5
+     - 11.54
    * - Chop edge after phase 1, ns
-     - 19.4
-     - 32.2
-     - 26.7
+     - 19.44
+     - 32.17
+     - 26.73
      - 23.4
    * - OTA gain, dB
      - 80.4
+     - 79.18
      - 79.2
-     - 79.2
-     - 80.4
+     - 80.39
    * - OTA gain-bandwidth, MHz
-     - 36.6
-     - 31.4
-     - 28.7
-     - 40.0
+     - 36.58
+     - 31.43
+     - 28.72
+     - 39.96
    * - Differential phase margin, worst loop, deg
-     - 65.8
-     - no operating point
-     - 71.4
-     - 68.0
+     - 65.84
+     - 72.56
+     - 71.45
+     - 68.8
    * - Common-mode phase margin, worst loop, deg
-     - 85.1
-     - no operating point
-     - 85.4
-     - 81.8
-   * - VMID error at the end of either phase, 2 and 12 pF on EXC, mV
-     - 0.033
-     - 0.052
-     - 0.058
-     - 0.027
-   * - Front-end gain, 10 pF, both chop states, V/pF
-     - 2.720
-     - 3.314
-     - 2.718
+     - 72.39
+     - 68.02
+     - 71.59
+     - 67.4
+   * - VMID error at the end of either phase, mV
+     - 0.03267
+     - 0.05191
+     - 0.05755
+     - 0.02675
+   * - Front-end gain, 10 pF, V/pF
+     - 2.719
+     - 3.315
+     - 2.717
      - 3.318
    * - Front-end drift between two samples, uV
-     - 1.4
-     - 5.9
-     - 4.5
-     - 6.0
+     - 2.3
+     - 2
+     - 0.3
+     - 2.9
+   * - Settling over the last 100 ns, 2 and 10 pF, uV
+     - 3.6
+     - 90
+     - 7.2
+     - 26.4 (reltol 8e-5)
+   * - Gain change 2 to 10 pF, %
+     - 0.07465
+     - 0.105
+     - 0.08649
+     - 0.083 (reltol 8e-5)
    * - Front-end bias against 10 uA, %
-     - 0.020
-     - 0.017
-     - 0.035
-     - 0.002
+     - 0.01998
+     - 0.01678
+     - 0.03456
+     - 0.001777
+   * - OUT offset, chop state A, fF
+     - 0.1351
+     - 0.1689
+     - 0.1999
+     - 0.05845
+   * - OUT offset, chop state B, fF
+     - 0.1353
+     - 0.1708
+     - 0.2007
+     - 0.05931
+   * - OUT ripple between chop states, aF
+     - 0.1866
+     - 1.855
+     - 0.803
+     - 0.8648

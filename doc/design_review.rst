@@ -114,7 +114,9 @@ the typical corner.
      - EXC rests at VMID in phase 1 and falls to VSS in phase 2, and the C_R
        bottoms swing from VMID to VEX through tg_small switches, so both
        ends of phase 2 sit on a supply and the VMID kick falls in the
-       autozero.
+       autozero. A common-mode amplifier in the input common-mode loop
+       settles the charge that C_R leaves at the MIM corners (design notes,
+       front-end settling at ff_hot).
      - ``gain`` bench, row ``frontend_settling`` (at most 150 uV, 0.01 %
        FS, at 2 and 10 pF, every corner).
    * - W2

@@ -47,6 +47,28 @@ def test_resolution_rises_with_parasitic():
     assert noise_af[0] < noise_af[1] < noise_af[2]
 
 
+def test_folded_noise_at_the_reference_matches_the_curve():
+    print("folding .noise at one parasitic")
+    args = (1e-9, 1e-8, 1e-12, 1e-12, 1e-12, 1e-12, 1e-8, 3e12)
+    curve = records.resolution_af(np.array([10e-12]), *args, 10e-12, 125e3, 200.0)
+    total = 4e-12 + 10e-12
+    point = records.folded_af(1e-9, 1e-8, total, 1e-12, 1e-8, 3e12, 125e3, 200.0)
+    assert point == pytest.approx(curve[0], rel=1e-12)
+
+
+def test_chop_step_needs_three_states():
+    with pytest.raises(ValueError):
+        records.chop_step([0.0, 1.0])
+
+
+def test_half_rate_line_keeps_its_amplitude():
+    print("reading a line at half the sample rate")
+    alternating = np.where(np.arange(4096) % 2 == 0, 1e-3, -1e-3)
+    frequency, level = records.spectrum_db(alternating, 125e3)
+    assert frequency[-1] == pytest.approx(62.5e3)
+    assert level[-1] == pytest.approx(-60.0, abs=0.1)
+
+
 def test_short_spectrum_fails():
     with pytest.raises(ValueError):
         records.spectrum_db(np.zeros(4), 1.0)

@@ -16,14 +16,16 @@ def _save(figure, path):
     print(f"plots: wrote {path}", flush=True)
 
 
-def resolution(path, parasitic, noise_af, title):
+def resolution(path, parasitic, noise_af, points, points_af, origin, title):
     figure, axis = plt.subplots(figsize=(6, 4))
-    axis.plot(np.asarray(parasitic) * 1e12, noise_af)
+    axis.plot(np.asarray(parasitic) * 1e12, noise_af, label="model, 10 pF .noise scaled by the noise gain")
+    axis.plot(np.asarray(points) * 1e12, points_af, "o", color="C1",
+              label=f"transistors, {origin} ota_fc, .noise at each parasitic")
     axis.axhline(20, color="gray", linestyle="--", label="limit, 20 aF")
     axis.set_xlabel("parasitic per input, pF")
     axis.set_ylabel("input noise in 200 Hz, aF rms")
     axis.set_title(title, fontsize=9)
-    axis.legend()
+    axis.legend(fontsize=8, loc="lower right")
     axis.grid(True)
     _save(figure, path)
 
@@ -52,7 +54,12 @@ def mirror_spectrum(path, feout, out, f_sample, f_filter, title):
     for axis, signal, rate, label in ((axes[0], feout, f_sample, "FEOUT"), (axes[1], out, f_filter, "OUT")):
         frequency, level = records.spectrum_db(signal, rate)
         axis.semilogx(frequency[1:], level[1:], linewidth=0.5)
+
+        # mark the chop line, which OUT holds in its last bin
+        chop = np.argmin(np.abs(frequency - f_filter / 2))
+        axis.plot(frequency[chop], level[chop], "o", color="C3", label=f"chop line, {f_filter / 2e3:g} kHz")
         axis.set_ylabel(f"{label}, dBV")
+        axis.legend(fontsize=8, loc="lower left")
         axis.grid(True)
     axes[1].set_xlabel("frequency, Hz")
     axes[0].set_title(title, fontsize=9)
