@@ -290,10 +290,9 @@ Model plots
 The plots below come from the Python model, and the noise points from
 ``.noise`` of the front end. They were made at tt on 2026-12-23 by the
 ``model_records`` bench that ``make plots`` runs (``signoff sim
-benches/long.toml model_records --corner tt``), on a copy of commit
-1aa9c78743a74958524d82c5adb367e8efc006b8 with the model changes that came
-with these plots and the drawn ota_fc of ``build/layout``, and were copied
-here from ``build/plots/tt``. Each plot names its run in its title.
+benches/long.toml model_records --corner tt``) on commit 0f29050 with the
+drawn ota_fc, and were copied here from ``build/plots/tt``. Each plot names
+its run in its title.
 
 The input noise in 0 to 200 Hz against the parasitic capacitance on each
 input is an estimate, because ngspice has no periodic noise analysis:
