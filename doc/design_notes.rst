@@ -212,6 +212,67 @@ bench with and without its fault at all four corners finished. The stops
 stay a matter of chance at any tolerance, so a later change of the netlist
 can bring one back.
 
+That happened with the common-mode amplifier of the front end: a run of the
+whole configuration stopped the INL bench and the model bench's front-end
+transient at ss_cold at 25.03 us, and the gain bench at the ss_cold_rc_low
+crossing at 11.03 us, each 27 ns after a CLK edge. The INL, gain and model
+front-end benches now run with ``reltol=8e-5`` as well, and the stopped runs
+finished with it.
+
+The clock-bench runs in the table above held every corner at 3.3 V and
+1.2 V, because the harness deck repeated the typical supplies after the
+corner header, so their stop counts belong to the typical supplies.
+
+Clock path within the rails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock bench was run again at reltol 1e-3 to test whether the stops go
+away once every clock-path node stays within the rails, with 16 runs per
+setting at the corner supplies and 16 at 3.3 V and 1.2 V. The present cells
+stop in 1 and 6 of 16. Three changes were tried. The NAND and NOR inputs
+were reordered so that the input that falls first drives the device at the
+rail (A). Hold devices were added on the six NANDs whose rail-side input
+changes while the other input is low (B). On top of B, the delay stages
+were made 1 um long and each was loaded with a 7 um MIM capacitor, and the
+level shifter got skewed lv input stages so that each pull-down releases
+only after the other side has fallen (E). The level-shifter kick came from
+the opposite node falling through the gate-drain capacitance of the long
+load pmos, so slowing only the pull-down gates did not remove it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - Stops at 1e-3, corner supplies and 3.3 V
+     - Worst node past a rail
+     - Worst gap, lead and chop edge, ns
+   * - present
+     - 1 and 6 of 16
+     - 0.91 V
+     - 12.06, 11.54 and 23.40
+   * - A
+     - 1 and 2 of 16
+     - 0.91 V
+     - 12.08, 11.48 and 23.40
+   * - B
+     - 3 and 2 of 16
+     - 0.91 V
+     - 12.09, 11.48 and 23.48
+   * - E
+     - 3 and 3 of 16
+     - 0.34 V
+     - 13.46, 13.12 and 26.33
+
+No setting stopped at reltol 1e-4. E cut the overshoot to 0.34 V but not
+the stops, and one of its runs stopped at a delay chain's restoring edge
+with no node more than 50 mV past a rail. With the junction series
+resistances at zero in a diagnostic copy of the model, the present cells
+gave 0 of 16 and E gave 1 of 16. The stops therefore follow the kit's
+junction series resistance at fast edges, whether or not a junction is
+biased forward, and no clock-path change was adopted. The looser tolerance
+would have cut the time points per simulated us from 482 to 206 in these
+runs.
+
 Simulation speed
 ----------------
 
