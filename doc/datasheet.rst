@@ -150,43 +150,43 @@ capacitance, and "model" means the Python model. The corners are typical
      - schematic with extracted core, tt
    * - Front-end gain at 10 pF, every corner
      - 2.55 to 3.45 V/pF
-     - 2.717 to 3.315 V/pF
+     - 2.716 to 3.316 V/pF
      - schematic with extracted core, ss_hot and ff_hot
    * - Gain change, 2 to 10 pF parasitic
      - at most 0.5 %
-     - 0.134 %
+     - 0.101 %
      - schematic with extracted core, ff_hot
    * - INL over ±250 fF at FEOUT
      - at most 0.1 % FS
-     - 0.0038 % FS
+     - 0.0027 % FS
      - schematic with extracted core, ss_hot
    * - INL of the charge the filter holds
      - at most 0.1 % FS
-     - 0.0054 % FS
+     - 0.0045 % FS
      - schematic with extracted core, ss_hot
    * - Input noise, 0 to 200 Hz, 10 pF
      - at most 20 aF rms
-     - 9.9 aF at tt, 12.75 aF
-     - estimate from .noise folded by the model, ff_hot
+     - 12.24 aF at tt, 13.81 aF
+     - estimate from .noise folded by the model, ss_hot
    * - Residual offset at FEOUT, |mean| + 3 sigma of 16 samples
      - at most 4 fF
      - 0.0005 fF
      - schematic with extracted core, tt, mismatch
    * - Offset of OUT in each chop state, |mean| + 3 sigma
      - at most 4 fF
-     - 0.68 fF
+     - 0.63 fF
      - schematic with extracted core, tt, mismatch
    * - Ripple of OUT between chop states
      - aim 25 aF
-     - at most 8.97 aF
+     - at most 8.96 aF
      - schematic with extracted core, tt, mismatch
    * - Offset with 2 and 10 pF on the two inputs
      - within ±4 fF
-     - 0.68 fF
-     - schematic with extracted core, tt
+     - 0.96 fF
+     - schematic with extracted core, ff_hot
    * - Settling of FEOUT over the last 100 ns, 2 and 10 pF
      - at most 150 µV
-     - 169.7 µV, not met
+     - 62.8 µV
      - schematic with extracted core, ff_hot
    * - READY after PD falls
      - at most 40 µs
@@ -202,7 +202,7 @@ capacitance, and "model" means the Python model. The corners are typical
      - schematic with extracted core, ff_hot
    * - Active current
      - at most 280 µA
-     - 178.0 µA
+     - 209.8 µA
      - schematic with extracted core, tt
    * - Front-end OTA gain, 10 pF
      - at least 66 dB
@@ -214,34 +214,35 @@ capacitance, and "model" means the Python model. The corners are typical
      - extracted core, ss_hot
    * - Differential and common-mode phase margin
      - at least 60° and 45°
-     - 66.2° and 81.7°
+     - 66.2° and 67.0°
      - schematic with extracted core, ss_cold and ss_hot
    * - Model against transistors at five ΔC values
      - at most 0.2 % FS
-     - 0.022 % FS
-     - model against schematic with extracted core, tt
+     - 0.042 % FS
+     - model against schematic with extracted core, ff_hot
    * - Whole chain against a 200 Hz first-order response
      - at most 3 % FS
-     - 0.499 % FS
-     - schematic, tt, an earlier run outside CI
+     - 0.763 % FS
+     - schematic with extracted core, tt, ``make chain`` outside CI
 
-All rows except the whole chain are from the CI run of commit a7c9205 on
-2026-12-23.
+All rows except the whole chain are from the CI run of commit 1ccec03 on
+2026-12-23. The whole chain is from ``make chain`` on the circuits of commit
+0f29050 on the same day.
 
 Timing
 ------
 
 CLK high is phase 1 and CLK low is phase 2. Inside the macro, the clock
-generator makes two non-overlapping phases with a gap of 10 to 16 ns over
+generator makes two non-overlapping phases with a gap of 10 to 19 ns over
 the corners and crossings. In phase 1, EXC rests at VMID, the reference
 capacitors' bottoms sit at VMID, the charge amplifier is autozeroed and its
 feedback capacitors are reset. In phase 2, EXC falls to VSS, the reference
 bottoms rise to VEX, and the sensor charge moves into C_A. FEOUT is valid at
 the end of phase 2, and the filter takes it on an early copy of the phase-2
-edge, 10 to 16 ns before the front end is released.
+edge, 9 to 18 ns before the front end is released.
 
 The chopper swaps the inputs and outputs every eight samples (62.5 kHz).
-Its edges fall 19 to 36 ns into phase 1, while the autozero holds the input
+Its edges fall 19 to 38 ns into phase 1, while the autozero holds the input
 nodes, so a sample is never taken across a chop edge.
 
 The sequencer counts rising CLK edges from the first one that sees PD low.
@@ -366,18 +367,12 @@ cascodes interdigitated with dummies and guard rings.
 Limitations
 -----------
 
-The settling of FEOUT at the fast, hot corner with 10 pF misses its
-150 µV limit (169.7 µV), because the common-mode loop of the front end is
-still recovering from the charge step that the low MIM corner leaves on the
-input nodes.
-
-The whole chain runs in about 1.6 CPU hours per corner, so it is simulated
-only at tt outside CI, in a run made before the last changes of the filter.
+The whole chain takes about two hours of one thread per corner, so it is
+simulated only at tt, outside CI.
 
 The noise figures are estimates from .noise in each phase, folded by the
 model, because ngspice has no periodic noise analysis. The noise misses the
 8 aF stretch aim at every corner.
 
-The stability bench reaches no operating point at the fast, hot corner with
-AVDD at 3.0 V and the extracted core, so the phase margins there are not
-measured.
+The model does not hold the offset of OUT under mismatch. The offset bench
+measures it (0.63 fF at tt, 16 samples).

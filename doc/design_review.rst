@@ -64,7 +64,8 @@ the typical corner.
        would go unchecked.
      - critical
      - The drawn core gets a configuration of kind analog of its own.
-     - Comes with the drawn core, listed in signoff/pending.
+     - ``signoff/ota_fc.toml``: the kit's DRC, LVS, capacitance extraction
+       and the core's own gain row, with a planted layout fault.
    * - R8
      - A 2 ms whole-chain run at every corner threatened the CI time.
      - major
@@ -76,7 +77,7 @@ the typical corner.
      - major
      - The model takes C_A, C_R, C1 to C3 and the measured VEX - VMID step
        at each corner.
-     - Comes with the model agreement row, listed in signoff/pending.
+     - ``model`` bench, row ``model_agreement`` at every corner.
    * - R10
      - The power-down row left out the sequencer's DVDD current.
      - major

@@ -38,51 +38,57 @@ SystemVerilog sequencer wakes the macro from power-down and raises READY.
 ## Results
 
 Every figure below is from the `signoff run signoff/rancap.toml` that
-`.ci/run` made on a clean clone of commit a7c9205 ("Run the wake, active and
-clock benches at reltol 8e-5") on 2026-12-23, with the drawn ota_fc from its
+`.ci/run` made on a clean clone of commit 1ccec03 ("Run the INL, gain and
+model front-end benches at reltol 8e-5, record the clock-path attempt at the
+stops") on 2026-12-23, with the drawn ota_fc from its
 extracted netlist (capacitance only, fingers merged) in every bench and
 every other block from its schematic. "Worst" is the worst of the four
 corners of the locked limits (tt, ss_cold, ss_hot, ff_hot). The run ended
-SIGNOFF OPEN with 30 of 32 rows met, and its three planted faults were
-caught. The whole chain is from `make chain` at tt in an earlier work,
-outside CI.
+SIGNOFF OPEN with 31 of 32 rows met (the open one, chain_function, is
+pending because it does not run in CI), and its three planted faults were
+caught. The whole chain is from `make chain` at tt on the circuits of commit
+0f29050, outside CI.
 
 | row | limit | result | where |
 |---|---|---|---|
 | front-end gain, tt | 2.94 to 3.06 V/pF | 2.988 V/pF | tt |
-| front-end gain, every corner | 2.55 to 3.45 V/pF | 2.717 to 3.315 V/pF | the MIM corners move C_A |
-| gain change, 2 to 10 pF | at most 0.5 % | 0.134 % | worst, ff_hot |
-| INL over ±250 fF | at most 0.1 % FS | 0.0038 % FS | worst, ss_hot |
-| INL of the charge the filter holds | at most 0.1 % FS | 0.0054 % FS | worst, ss_hot |
-| settling over the last 100 ns, 2 and 10 pF | at most 150 uV | 169.7 uV | missed at ff_hot, see signoff/pending |
-| input noise, 0 to 200 Hz | at most 20 aF | 9.9 aF at tt, 12.75 aF | worst, ff_hot; estimate from .noise folded by the model |
+| front-end gain, every corner | 2.55 to 3.45 V/pF | 2.716 to 3.316 V/pF | the MIM corners move C_A |
+| gain change, 2 to 10 pF | at most 0.5 % | 0.101 % | worst, ff_hot |
+| INL over ±250 fF | at most 0.1 % FS | 0.0027 % FS | worst, ss_hot |
+| INL of the charge the filter holds | at most 0.1 % FS | 0.0045 % FS | worst, ss_hot |
+| settling over the last 100 ns, 2 and 10 pF | at most 150 uV | 62.8 uV | worst, ff_hot |
+| input noise, 0 to 200 Hz | at most 20 aF | 12.24 aF at tt, 13.81 aF | worst, ss_hot; estimate from .noise folded by the model |
 | residual offset, 3 sigma of 16 samples | at most 4 fF | 0.0005 fF | tt, mismatch |
-| offset of OUT in each chop state, 3 sigma of 16 samples | at most 4 fF | 0.68 fF | tt, mismatch |
-| ripple of OUT between chop states (stretch) | at most 25 aF | 8.97 aF | tt, worst of 16 samples |
-| offset with 2 and 10 pF on the pins | within ±4 fF | 0.68 fF | worst, tt |
+| offset of OUT in each chop state, 3 sigma of 16 samples | at most 4 fF | 0.63 fF | tt, mismatch |
+| ripple of OUT between chop states (stretch) | at most 25 aF | 8.96 aF | tt, worst of 16 samples |
+| offset with 2 and 10 pF on the pins | within ±4 fF | 0.96 fF | worst, ff_hot |
 | READY after PD falls | at most 40 µs | 24.7 µs | every corner |
 | first sample after READY | at most 0.1 % FS | 0.0001 % FS | worst, ff_hot |
 | power-down current, 3.6 V, 85 °C | at most 1 µA | 0.60 µA | worst, ff_hot |
-| active current | at most 280 µA | 178.0 µA | tt, one chop period after READY |
+| active current | at most 280 µA | 209.8 µA | tt, one chop period after READY |
 | OTA gain, phase-2 network, 10 pF | at least 66 dB | 79.2 dB | worst, ff_hot |
 | OTA gain-bandwidth | at least 15 MHz | 27.5 MHz | worst, ss_hot |
 | differential phase margin | at least 60° | 66.2° | worst, ss_cold (VMID buffer) |
-| common-mode phase margin | at least 45° | 81.7° | worst, ss_hot |
-| model against transistors, five ΔC values | at most 0.2 % FS | 0.022 % FS | worst, tt |
+| common-mode phase margin | at least 45° | 67.0° | worst, ss_hot |
+| model against transistors, five ΔC values | at most 0.2 % FS | 0.042 % FS | worst, ff_hot |
 | clock gap, filter early lead, chop edge | at least 5, 5 and 15 ns | 12.1, 11.5 and 23.4 ns | worst, ss_cold |
 | sequencer testbench mismatches, unknown outputs after reset | 0 and 0 | 0 and 0 | RTL and gate netlist |
 | sequencer flow violations, setup and hold slack | 0, at least 0 and 0 ns | 0, 599.5 ns and 0.130 ns | slow and fast corners, 5 % derate |
-| whole chain against a 200 Hz response | at most 3 % FS | 0.499 % FS | tt, `make chain`, not in CI (see signoff/pending) |
+| whole chain against a 200 Hz response | at most 3 % FS | 0.763 % FS | tt, `make chain`, not in CI (see signoff/pending) |
 
 The stretch rows are printed and gate nothing: INL and the filter's held
 charge meet the 0.03 % stretch, and noise misses the 8 aF stretch at every
 corner.
 
-The whole macro simulates at about 5.6 CPU seconds per simulated
+The whole macro simulates at about 7.3 CPU seconds per simulated
 microsecond (wake bench, 56 us, from the CI run below, eight runs at a time
-on 8 cores), against the 2 s aimed for. The chain run at tt of an earlier
-work, before the fingers of the extracted core were merged, took 156 CPU
-minutes for 840 us, 11.2 s per microsecond on a loaded machine.
+on 8 cores), against the 2 s aimed for. The same bench read 5.6 s in the CI
+run of a7c9205. The common-mode amplifier of the front end costs about 9 %
+(front-end bench at tt, 146 s without it and 159 s with it, side by side on
+an otherwise idle machine), and the rest of the difference is the load of
+the machine during that run. The chain run at tt (`make chain`, 840 us)
+took 114 minutes of one thread on a loaded machine, about 8.1 s per
+microsecond.
 
 ## Drawn core
 
@@ -171,25 +177,26 @@ Run time of each bench over all its runs, from the run folders of the CI run
 above (`python3 scripts/bench_times.py`, the time from each run's command
 file to its last log line). Every run is one ngspice thread, and signoff ran
 eight at a time on 8 cores, so each figure is close to its CPU time on that
-loaded machine. The whole `.ci/run` took 23.8 minutes of wall time and
-161 CPU minutes (user time of the whole job), within the 240 CPU minutes
-that a 2-core CI machine allows.
+loaded machine. The whole `.ci/run` took 31.1 minutes of wall time and
+210 CPU minutes (user time of the whole job), within the 240 CPU minutes
+that a 2-core CI machine allows. The `make chain` run shared the machine for
+the first 7 minutes of it.
 
 | bench | runs | time, s | longest run, s |
 |---|---|---|---|
-| offset | 16 (mismatch at tt) | 2945 | 191 |
-| wake | 4 | 1254 | 323 |
-| gain | 4 | 1059 | 279 |
-| inl | 4 | 880 | 236 |
-| offset_unequal | 4 | 766 | 201 |
-| active | 1 | 590 | 590 |
-| frontend | 4 | 512 | 133 |
-| powerdown | 4 | 257 | 81 |
-| clock | 4 | 108 | 28 |
-| vref | 4 | 54 | 14 |
-| stability | 4 | 46 | 17 |
-| ota_cm, ota, bias | 4 each | 8, 3 and 3 | 2 |
-| all | 65 | 8484 | |
+| offset | 16 (mismatch at tt) | 3938 | 277 |
+| wake | 4 | 1638 | 420 |
+| gain | 4 | 1602 | 419 |
+| inl | 4 | 1332 | 349 |
+| offset_unequal | 4 | 942 | 243 |
+| active | 1 | 731 | 731 |
+| frontend | 4 | 637 | 164 |
+| powerdown | 4 | 295 | 89 |
+| clock | 4 | 140 | 37 |
+| vref | 4 | 58 | 15 |
+| stability | 4 | 51 | 15 |
+| ota_cm, ota, bias | 4 each | 9, 3 and 3 | 3 |
+| all | 65 | 11379 | |
 
 The noise, model, logic and flow benches are command benches with no run
 folder of this kind and are not in the table: the model bench takes about
@@ -197,4 +204,4 @@ folder of this kind and are not in the table: the model bench takes about
 flow about 2 minutes, and noise and logic seconds.
 
 The chain bench (`make chain`) is not in CI, because one run over a filter
-time constant took 156 CPU minutes at tt.
+time constant took 114 minutes of one thread at tt.
