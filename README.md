@@ -84,9 +84,11 @@ The whole macro simulates at about 7.3 CPU seconds per simulated
 microsecond (wake bench, 56 us, from the CI run below, eight runs at a time
 on 8 cores), against the 2 s aimed for. The same bench read 5.6 s in the CI
 run of a7c9205. The common-mode amplifier of the front end costs about 9 %
-(front-end bench at tt, 146 s without it and 159 s with it, side by side on
-an otherwise idle machine), and the rest of the difference is the load of
-the machine during that run. The chain run at tt (`make chain`, 840 us)
+(front-end bench at tt, 146 s without it and 159 s with it, two runs side by
+side on an otherwise idle machine). The rest of the difference has not been
+traced: a second CI run of commit e5f93b8, which changes only documents, on
+an otherwise idle machine took 30.6 minutes and 215 CPU minutes, about the
+same as the run above. The chain run at tt (`make chain`, 840 us)
 took 114 minutes of one thread on a loaded machine, about 8.1 s per
 microsecond.
 
