@@ -359,6 +359,13 @@ aimed for. The rest would need looser tolerances, which the kit's junction
 model rules out (see the entry on transient stops), so the chain bench stays
 outside CI.
 
+The common-mode amplifier of the front end made the front-end bench at tt
+about 9 % slower (146 against 159 s, two runs side by side on an otherwise
+idle machine). In the CI run of 1ccec03 the wake bench took about 7.3 CPU
+seconds per simulated microsecond, against 5.6 in the CI run of a7c9205, and
+a second CI run on an otherwise idle machine gave the same, so the rest of
+that rise has not been traced.
+
 Chop edges at the start of phase 1
 ----------------------------------
 
