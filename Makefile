@@ -82,5 +82,11 @@ layout: gds
 	signoff extract signoff/ota_fc.toml -D merged= ota_fc
 	python3 scripts/merge_fingers.py build/extracted/ota_fc.spice build/layout/ota_fc_merged.spice
 
+# Give each KLayout run a temp folder of its own and remove it afterwards. The
+# kit's PCell library writes each module it preprocesses to the temp folder
+# under a fixed name and deletes it after loading, so two builds on one machine
+# that share /tmp can delete each other's modules.
 gds:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_ota_fc.py
+	scratch=$$(mktemp -d "$${TMPDIR:-/tmp}/rancap-klayout.XXXXXX") && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_ota_fc.py; \
+	status=$$?; rm -rf "$$scratch"; exit $$status

@@ -2,7 +2,6 @@
 """Rancap model against the transistors."""
 import os
 import re
-import resource
 import subprocess
 import sys
 from datetime import date
@@ -14,15 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 from rancap_model import compare, figures, offset, transfer  # noqa: E402
+from spice_run import (PIN_PARASITIC_F, SENSOR_BASE_F, BenchError, amplifier, capacitors,  # noqa: E402
+                       circuit_sizes, fmt, run_deck, run_noise_phase, spice_number, spiceinit_text)
 
 FULL_SCALE_V = 0.75
 LEVELS_F = np.array([-250e-15, -125e-15, 0.0, 125e-15, 250e-15])
 STATES = ("a", "b")
 
 # bench loads
-PIN_PARASITIC_F = 10e-12
 NOISE_PARASITICS_F = (0.0, 2e-12, 5e-12, 10e-12, 20e-12)
-SENSOR_BASE_F = 1e-12
 FEOUT_PIN_F = 1e-12
 
 # timing
@@ -36,64 +35,6 @@ HOLD_AFTER_CHOP_S = 1e-6 - 25e-9 - 10e-9
 # kit MIM density in F per um2, and matching of 1 % * um / sqrt(area)
 MIM_DENSITY = 1.5e-15
 MIM_MATCHING = 0.01
-
-STDCELL_SPICE = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-
-
-class BenchError(RuntimeError):
-    """A block simulation that failed or printed nothing usable."""
-
-
-def spiceinit_text():
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    missing = [name for name in OSDI if not (osdi / name).is_file()]
-    if missing:
-        raise FileNotFoundError(f"kit OSDI models missing: {missing}")
-    return "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI)
-
-
-def compose_deck(template, header, netlist, params):
-    """A runnable deck: the template's title, the corner and cells, the parameters, then its body."""
-    lines = (ROOT / "benches" / template).read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match and not Path(match.group(1)).is_absolute():
-            line = f".include {ROOT / match.group(1)}"
-        body.append(line)
-    head = [lines[0], f".include {header}", f".include {netlist}"]
-
-    # the bench drivers are kit buffers, which signoff adds to plain decks only
-    if any("supplies.spice" in line for line in body):
-        head.append(f".include {STDCELL_SPICE}")
-    head += [f".param {name}={value}" for name, value in params.items()]
-    return "\n".join(head + body) + "\n"
-
-
-def run_deck(template, folder, params, cpu_times):
-    """Run one deck in folder and return its log; a failed run raises."""
-    name = Path(template).stem
-    deck = folder / f"{name}.sp"
-    deck.write_text(compose_deck(template, os.environ["SIGNOFF_HEADER"],
-                                 os.environ["SIGNOFF_NETLIST"], params))
-    print(f"model: running {name}", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_times[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-
-    # refuse a run that stopped or whose measures failed
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {name}; see {name}.log")
-    for bad in ("timestep too small", "simulation(s) aborted", "failed", "error"):
-        for line in log.splitlines():
-            if bad in line.lower() and "gmin stepping" not in line.lower() and "source stepping" not in line.lower():
-                raise BenchError(f"{name}: {line.strip()}")
-    print(f"model: {name} done in {cpu_times[name]:.1f} s of CPU time", flush=True)
-    return log
 
 
 def core_origin(netlist):
@@ -116,92 +57,7 @@ def transistor_outputs(folder, cpu_times):
     return outputs, values
 
 
-# Circuit sizes
-
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def spice_number(text):
-    """A SPICE number such as 25.77u or 15f."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?[a-z]*", text.strip().lower())
-    if not match:
-        raise BenchError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SPICE_SCALE.get(match.group(2) or "", 1.0)
-
-
-def instance_line(text, subckt, instance, source):
-    """The line of one instance inside one subcircuit, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    inside = False
-    for line in joined.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1:
-            inside = words[1].lower() == subckt
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].lower() == instance:
-            return line.split("$")[0]
-    raise BenchError(f"{source}: no instance {instance} in subcircuit {subckt}")
-
-
-def capacitor_size(text, subckt, instance, source):
-    """w and l of a cap_cmim instance, as written."""
-    line = instance_line(text, subckt, instance, source)
-    if "cap_cmim" not in line.split():
-        raise BenchError(f"{source}: {instance} in {subckt} is not a cap_cmim")
-    sizes = dict(re.findall(r"\b([wl])\s*=\s*(\S+)", line))
-    if set(sizes) != {"w", "l"}:
-        raise BenchError(f"{source}: {instance} in {subckt} lacks w or l")
-    return sizes["w"], sizes["l"]
-
-
-def circuit_sizes(netlist):
-    """Deck parameters for every capacitor that the model takes from the circuits."""
-    frontend = (ROOT / "circuits" / "frontend.spice").read_text()
-    lpf = (ROOT / "circuits" / "lpf.spice").read_text()
-    cells = Path(netlist).read_text()
-    params = {}
-    for key, text, subckt, instance in [
-            ("ap", frontend, "frontend", "xcap"), ("an", frontend, "frontend", "xcan"),
-            ("rp", frontend, "frontend", "xcrp"), ("rn", frontend, "frontend", "xcrn"),
-            ("sense", cells, "cmfb_sc", "xcsp"), ("c1", lpf, "lpf_branch", "xc"),
-            ("c3", lpf, "lpf", "xc3p1")]:
-        params[f"w_{key}"], params[f"l_{key}"] = capacitor_size(text, subckt, instance, subckt)
-
-    # count the unit capacitors of C3 and read the input-node wire
-    c3_units = len(re.findall(r"^xc3p\d+\s", lpf, re.MULTILINE))
-    wire = instance_line(frontend, "frontend", "cw_xp", "frontend").split()[3]
-    return params, c3_units, spice_number(wire)
-
-
 # Block simulations
-
-def capacitors(folder, params, c3_units, cpu_times):
-    """C_A, C_R, the CMFB sense and the filter capacitors at this corner, in F."""
-    log = run_deck("model_capacitors.sp", folder, params, cpu_times)
-    names = ["c_a_p", "c_a_n", "c_r_p", "c_r_n", "c_sense", "c_filter_1", "c_filter_3_unit"]
-    values = figures.read_figures(log, {name: "F" for name in names}, "model_capacitors.log")
-    values["c_filter_3"] = c3_units * values.pop("c_filter_3_unit")
-    return values
-
-
-def amplifier(folder, params, cpu_times):
-    """Small-signal gain, bandwidth, gate capacitance and static transfer of the OTA."""
-    log = run_deck("model_ota.sp", folder, params, cpu_times)
-    units = {"ota_gain": "V/V", "ota_ugf": "Hz", "ota_gate_cap": "F", "vcmc_op": "V"}
-    units.update({f"swing_out_{index}": "V" for index in range(9)})
-    units.update({f"swing_in_{index}": "V" for index in range(9)})
-    values = figures.read_figures(log, units, "model_ota.log")
-
-    # turn the OTA's port orientation into the front end's (on - op)
-    output = -np.array([values[f"swing_out_{index}"] for index in range(9)])
-    error = -np.array([values[f"swing_in_{index}"] for index in range(9)])
-    order = np.argsort(output)
-    curve = transfer.Amplifier(output[order], error[order], values["ota_gain"])
-    return curve, values
-
 
 def core_coupling(folder, vcmc, cpu_times):
     """Capacitance from each core output back to the input it feeds, in F."""
@@ -238,10 +94,6 @@ def switches(folder, params, cpu_times):
 
 # Comparison
 
-def fmt(value):
-    return f"{value:.6g}"
-
-
 def run_name(corner):
     """Corner, date and commit of this run, for the titles of the records."""
     def git(*words):
@@ -253,11 +105,10 @@ def run_name(corner):
 
 def phase_noise(folder, c_pin):
     """Variance of the reset and amplify phases from .noise with c_pin on each input, in V^2."""
-    import noise as noise_bench
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     pin = f"{c_pin * 1e12:g}p"
-    return (noise_bench.run_phase("reset", folder, header, netlist, pin),
-            noise_bench.run_phase("amplify", folder, header, netlist, pin))
+    return (run_noise_phase("reset", folder, header, netlist, pin),
+            run_noise_phase("amplify", folder, header, netlist, pin))
 
 
 def write_records(folder, target, caps, front_end, temperature, origin):
