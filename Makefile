@@ -6,7 +6,7 @@ STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 BENCHES := ota stability frontend gain inl offset offset_unequal wake powerdown active noise ota_cm vref bias model
 
-.PHONY: all rtl test typical signoff chain crossing clean logic flow plots
+.PHONY: all rtl test typical signoff chain chain-corners crossing clean logic flow plots
 
 all: rtl
 
@@ -40,9 +40,13 @@ typical: rtl layout
 signoff: rtl layout
 	signoff run signoff/rancap.toml
 
-# The whole chain over one filter time constant takes hours of CPU time per corner, so it runs here, not in CI.
-chain: rtl
+# The whole chain over one filter time constant takes about an hour of CPU time per run, so it runs here, not in CI.
+chain: rtl layout
 	signoff sim benches/long.toml chain --corner $(or $(CORNER),tt)
+
+# The chain in its three variants at the four corners, side by side
+chain-corners: rtl layout
+	scripts/chain_corners.sh
 
 # Each block's shortest bench at the crossing corners, outside CI
 CROSSING_BENCHES := clock ota stability vref bias frontend offset gain

@@ -1,7 +1,8 @@
 * Whole macro with its neighbours: supplies, sensor, drivers and pin loads
 * CLK runs from t = 0 (high is phase 1), PD comes through a bench driver.
+* Each deck sets the CLK cable capacitance, clk_cable.
 xsup avdd dvdd vex ibias bench_supplies
-xdclk clk_raw clk bench_driver
+xdclk clk_raw clk bench_driver cable={clk_cable}
 xdpd pd_raw pd bench_driver
 vclk clk_raw 0 pulse(0 {dvdd} 0 2n 2n 998n 2u)
 xdut avdd 0 dvdd vex ibias clk pd exc inp inn feoutp feoutn outp outn ready rancap

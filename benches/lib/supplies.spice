@@ -17,9 +17,9 @@ rbias bias_s ibias 100meg
 
 * Digital drivers on a bench supply of their own
 * The generator has 1 kohm of output resistance and its cable 0.5 pF.
-.subckt bench_driver in out
+.subckt bench_driver in out cable=0.5p
 vdrv dvdd_b 0 {dvdd}
 rsrc in in_pin 1k
-ccable in_pin 0 0.5p
+ccable in_pin 0 {cable}
 xbuf out in_pin dvdd_b 0 sg13g2_buf_1
 .ends bench_driver

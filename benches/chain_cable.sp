@@ -1,0 +1,5 @@
+Rancap whole chain with a heavier CLK cable
+.model seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+.param clk_cable=0.53p step_at=40.3u
+.include benches/lib/chain_run.spice
+.end
