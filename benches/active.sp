@@ -8,7 +8,7 @@ Rancap active current
 .include benches/lib/supplies.spice
 
 .param dc=250f dstep=0 cpp=10p cpn=10p cexc=10p clk_cable=0.5p
-.option method=gear reltol=8e-5 rshunt=1e12
+.option method=gear reltol=8e-5 rshunt=1e12 klu
 .include benches/lib/macro_bench.spice
 xsen exc inp inn mems_sensor
 vpd pd_raw 0 pwl(0 {dvdd} 1.3u {dvdd} 1.302u 0)

@@ -1,7 +1,7 @@
 Rancap clock path: gaps, early leads and chop edges
 .include benches/lib/supplies.spice
 
-.option method=gear reltol=8e-5 rshunt=1e12
+.option method=gear reltol=8e-5 rshunt=1e12 klu
 xsup avdd dvdd vex ibias bench_supplies
 
 * sequencer outputs through the bench drivers

@@ -34,7 +34,7 @@ xcrn input rbot cap_cmim w={w_rn} l={l_rn}
 xrb1 vmid rbot p1 p1b avdd 0 tg_small
 xrb2 vex rbot p2 p2b avdd 0 tg_small
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save exc rbot vmid

@@ -7,7 +7,7 @@ Rancap front-end output at five capacitance values for the model comparison
 .include benches/lib/stair_drive.spice
 
 .param dc=-250f dstep=125f cpp=10p cpn=10p cexc=10p chop_start=14.02u
-.option method=gear reltol=8e-5 rshunt=1e12
+.option method=gear reltol=8e-5 rshunt=1e12 klu
 .include benches/lib/frontend_bench.spice
 xsen exc inp inn stair mems_sensor_stair
 

@@ -26,7 +26,7 @@ xronsmall vmid smallout avdd 0 avdd 0 tg_small
 iwide wideout 0 1u
 ismall smallout 0 1u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save pin node aznode wideout smallout vmid

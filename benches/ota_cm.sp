@@ -70,7 +70,7 @@ rinject inject_src inject 1k
 xbig avdd vmid p1 p1b p2 p2b inject fe_core cpar=10p
 xsmall avdd vmid p1 p1b p2 p2b inject fe_core cpar=2p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(xbig.inp) v(xbig.inn) v(xbig.outp) v(xbig.outn) v(xsmall.inp) v(xsmall.inn) v(xsmall.outp) v(xsmall.outn)

@@ -49,7 +49,7 @@ xrp2 crp vexpin p2 p2b avdd 0 tg_small
 xrn1 crn vmid p1 p1b avdd 0 tg_small
 xrn2 crn vexpin p2 p2b avdd 0 tg_small
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(vmid) v(high) i(vsup) i(vexs)
 
 .control

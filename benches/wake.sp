@@ -9,7 +9,7 @@ Rancap wake from power-down
 .include benches/lib/supplies.spice
 
 .param dc=250f dstep=0 cpp=10p cpn=10p cexc=10p clk_cable=0.5p
-.option method=gear reltol=8e-5 rshunt=1e12
+.option method=gear reltol=8e-5 rshunt=1e12 klu
 .include benches/lib/macro_bench.spice
 xsen exc inp inn mems_sensor
 vpd pd_raw 0 pwl(0 {dvdd} 5.3u {dvdd} 5.302u 0)
