@@ -11,7 +11,7 @@
 .include benches/lib/supplies.spice
 
 .param dc=0 dstep=250f cpp=10p cpn=10p cexc=10p
-.option method=gear reltol=8e-5 rshunt=1e12 interp
+.option method=gear reltol=8e-5 rshunt=1e12 interp klu
 .include benches/lib/macro_bench.spice
 xsen exc inp inn step mems_sensor_step
 vpd pd_raw 0 pwl(0 {dvdd} 1.3u {dvdd} 1.302u 0)
