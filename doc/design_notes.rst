@@ -366,6 +366,125 @@ seconds per simulated microsecond, against 5.6 in the CI run of a7c9205, and
 a second CI run on an otherwise idle machine gave the same, so the rest of
 that rise has not been traced.
 
+Clock generator counted in serial transitions
+---------------------------------------------
+
+The clock path set the time-point rate of the whole macro. Every CLK edge
+ran through up to 26 transitions in series from the level-shifter input
+(two phase cores, each behind a delay of five 4 um stages and a restoring
+stage, and two inverters in every line driver), and each transition costs
+15 to 40 accepted points whatever its speed. The clock bench alone took
+532 points per simulated microsecond, more than the whole macro.
+
+The generator was redrawn around that count. Each phase core feeds a delay
+of three 4 um stages, and the phase line is driven straight from the last
+stage. The lines that move with phase 2 (p2, pa2, pb2, pamp) are driven in
+parallel from the node that drives p2, and the early phase 2 (pa2e, pb2e)
+falls with the phase-2 core, three stages ahead of them. The autozero phase
+falls with the phase-1 core, three stages before phase 1. The phase-1 core
+takes the falling CLK edge from the level shifter's latch node, which a wide
+pull-down drives, so that edge skips the shifter's weak pull-up and its
+output inverter. The chop latch opens with phase 1 and needs no clear,
+because the sequencer holds CHOP low while PD is high and phase 1 is forced
+then. Its delay is five 4 um stages, each loaded with a 20 fF MIM capacitor,
+which sets the chop edge with half the transistors of the former two
+six-stage chains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Former generator
+     - Present generator
+   * - Serial transitions from the level-shifter input, CLK rising (last line to move)
+     - 23 (p1b, pazb, prstb)
+     - 14 (paz, prst)
+   * - Serial transitions, CLK falling
+     - 26 (pa2eb)
+     - 15 (pa2e)
+   * - Serial transitions to the last chop line, on the CLK edges that change CHOP
+     - 43
+     - 26
+   * - MOS instances in clk_nonoverlap
+     - 206
+     - 140 (and 5 MIM capacitors)
+   * - Circuit equations of the wake bench
+     - 4128
+     - 3638
+   * - Clock bench at tt: points per us, iterations per point, ms per iteration
+     - 532, 4.81, 2.46
+     - 414, 4.68, 1.97
+   * - Clock bench at tt: CPU-s per simulated us
+     - 6.30
+     - 3.82
+   * - Wake bench at tt: points per us, iterations per point, ms per iteration
+     - 429, 4.66, 5.97
+     - 366, 4.52, 5.22
+   * - Wake bench at tt: CPU-s per simulated us
+     - 11.93
+     - 8.62
+
+The four runs of the last four rows ran side by side on this machine
+(`rusage all` after ``tran``, commit d791d85 against a504f2f), with one
+model-bench run of another task on the machine for their first two
+minutes. This machine evaluates an iteration about 1.5 times slower than
+the one of the earlier CI runs (the former clock bench took 48.6 s at tt
+alone here, against 35 s a run on average in the CI run of 1ccec03), so the figures compare the two
+generators, not the machines. The counts of serial transitions were read
+from the netlists, gate by gate, from the shifter's input to the last
+phase line to move.
+
+The front-end samples of the wake bench agree within 33 uV (0.0044 % FS)
+between the two generators over the 16 samples after the autozero release
+(the same side-by-side runs).
+Every clock row holds at the four corners and the four crossings with the
+present generator (clock bench, commit d791d85):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gap, ns
+     - Early lead, ns
+     - Chop edge after phase 1, ns
+   * - tt
+     - 9.76
+     - 10.96
+     - 28.40
+   * - ss_cold
+     - 9.30
+     - 9.93
+     - 28.35
+   * - ss_hot
+     - 13.77
+     - 15.27
+     - 43.02
+   * - ff_hot
+     - 10.06
+     - 11.69
+     - 27.54
+   * - ss_cold_hv
+     - 7.65
+     - 8.20
+     - 23.26
+   * - ff_hot_lv
+     - 12.17
+     - 14.03
+     - 33.42
+   * - ff_hot_rc_high
+     - 10.06
+     - 11.69
+     - 30.16
+   * - ss_cold_rc_low
+     - 9.30
+     - 9.93
+     - 25.81
+
+The gap and the early lead are smallest at ss_cold_hv, where cold devices
+at the high supply make the 4 um stages fastest, and keep more than 2.6 ns
+of margin there. The former generator gave 10.02, 9.50 and 19.44 ns at the
+same crossing.
+
 Chop edges at the start of phase 1
 ----------------------------------
 

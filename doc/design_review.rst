@@ -125,7 +125,7 @@ the typical corner.
        charge was 2.5 mV off FEOUT at full scale (INL 0.06 % FS).
      - major
      - Bottom-plate sampling: the reference-side switch of each filter
-       branch opens on pa2e or pb2e, about 12 ns before pa2, pb2 and pamp.
+       branch opens on pa2e or pb2e, 8 to 15 ns before pa2, pb2 and pamp.
      - ``inl`` bench, rows ``filter_inl`` and ``filter_inl_stretch`` on the
        held charge, and row ``filter_early_lead`` (``clock`` bench).
    * - W3
@@ -133,10 +133,11 @@ the typical corner.
        the C_R bottoms and the autozero, and cut off one NMOS cascode for
        100 ns.
      - minor
-     - The chop latch opens two 4 um delays after phase 1 rises, 23 to 36 ns
+     - The chop state passes a delay of five MIM-loaded 4 um stages behind
+       the latch, so the chop edges fall 28 to 43 ns after phase 1 rises
        over the corners.
      - ``clock`` bench, row ``chop_edge_delay``, at every corner and in the
-       crossing runs (19 ns at ss_cold_hv). One run at ss_cold (schematic
+       crossing runs (23 ns at ss_cold_hv). One run at ss_cold (schematic
        core, +250 fF, 10 pF) is in the design notes: the input nodes stay
        above 1.40 V through the chop edge, and the samples before and after
        it agree to 10 uV.

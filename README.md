@@ -147,6 +147,7 @@ SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh machine:
 | `make logic` | runs the sequencer's self-checking testbench and reset test in Icarus, on the RTL and on its gate netlist |
 | `make flow` | takes the sequencer through the stock OpenROAD flow to a routed block, runs the kit's DRC and antenna rules on it and times it at the slow and fast corners |
 | `make chain` | runs the whole chain over one filter time constant at one corner (`CORNER=tt` by default), outside CI |
+| `make chain-corners` | runs the chain in its three variants (`chain`, `chain_cable` with a heavier CLK cable, `chain_late` with the step three samples later) at the four corners side by side, and prints each run's figure, CPU time and point rate, outside CI |
 | `make crossing` | runs each block's shortest bench at the four crossing corners of `benches/crossing.toml`, outside CI |
 
 `make signoff` draws the core and runs `signoff run signoff/rancap.toml`,
@@ -169,6 +170,33 @@ you work on one block, run one bench at one corner, for example
 | `tests/` | pytest tests, the sequencer's testbenches (`tests/logic/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the locked limits, the configuration and the list of open items (`signoff/pending`) |
 | `doc/` | the design review, the design notes and the datasheet |
+
+### Writing a front-end bench
+
+A bench of the analog core without the sequencer is put together from the
+pieces in `benches/lib`. `frontend_bench.spice` places the core
+(`rancap_core`) with its supplies and pin loads, and one of two drive files
+sets its timing through bench drivers. In both, CLK runs from t = 0 with
+phase 1 while it is high, PDA falls at 0.2 us and AZ at 4.02 us, so the
+first converted samples end at 6 us.
+
+| file | chop state | used by |
+|---|---|---|
+| `stair_drive.spice` | alternates every sample from `chop_start`, which the deck sets (14.02 us puts the samples that end at 14 + 4k us in state A and those 2 us later in state B) | frontend, gain, inl, offset_unequal, model_frontend |
+| `frontend_drive.spice` | state A up to the sample that ends at 16 us, then state B for four samples | headroom |
+
+The offset and filter_gain benches write the same drive lines into the deck, with chop timing of their own.
+
+The sensor comes from `sensor.spice` (fixed ΔC) or `sensor_stair.spice`,
+whose staircase moves the ΔC in steps of `dstep` each time its control
+voltage rises by one volt. Step it only in phase 1, while the autozero
+holds the input nodes, and read the front-end output 30 ns before a CLK
+rising edge, at the end of phase 2. The input common mode converges by
+about half in every sample after the autozero release, so read from
+13.97 us on. The macro benches (wake, powerdown, active, chain) use
+`macro_bench.spice` instead, which drives CLK and PD into the whole macro
+with its sequencer, and each deck sets the CLK cable capacitance
+`clk_cable`.
 
 Open items, with their measured figures and reasons, are listed in
 `signoff/pending`. CI prints that list on every run.
