@@ -90,7 +90,13 @@ layout: gds
 # kit's PCell library writes each module it preprocesses to the temp folder
 # under a fixed name and deletes it after loading, so two builds on one machine
 # that share /tmp can delete each other's modules.
+DRAW_OTA_FC = scratch=$$(mktemp -d "$${TMPDIR:-/tmp}/rancap-klayout.XXXXXX") && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_ota_fc.py
+
 gds:
-	scratch=$$(mktemp -d "$${TMPDIR:-/tmp}/rancap-klayout.XXXXXX") && \
-	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_ota_fc.py; \
-	status=$$?; rm -rf "$$scratch"; exit $$status
+	$(DRAW_OTA_FC); status=$$?; rm -rf "$$scratch"; exit $$status
+
+# The layout picture of the README and the datasheet, drawn by the same script
+.PHONY: layout-picture
+layout-picture:
+	$(DRAW_OTA_FC) -rd image=doc/ota_fc_layout.png; status=$$?; rm -rf "$$scratch"; exit $$status

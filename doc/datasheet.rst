@@ -154,39 +154,39 @@ capacitance, and "model" means the Python model. The corners are typical
      - schematic with extracted core, ss_hot and ff_hot
    * - Gain change, 2 to 10 pF parasitic
      - at most 0.5 %
-     - 0.101 %
+     - 0.100 %
      - schematic with extracted core, ff_hot
    * - INL over ±250 fF at FEOUT
      - at most 0.1 % FS
-     - 0.0027 % FS
+     - 0.0028 % FS
      - schematic with extracted core, ss_hot
    * - INL of the charge the filter holds
      - at most 0.1 % FS
-     - 0.0045 % FS
-     - schematic with extracted core, ss_hot
+     - 0.0011 % FS
+     - schematic with extracted core, ff_hot
    * - Input noise, 0 to 200 Hz, 10 pF
      - at most 20 aF rms
      - 12.24 aF at tt, 13.81 aF
      - estimate from .noise folded by the model, ss_hot
    * - Residual offset at FEOUT, |mean| + 3 sigma of 16 samples
      - at most 4 fF
-     - 0.0005 fF
+     - 0.0013 fF
      - schematic with extracted core, tt, mismatch
    * - Offset of OUT in each chop state, |mean| + 3 sigma
      - at most 4 fF
-     - 0.63 fF
+     - 0.62 fF
      - schematic with extracted core, tt, mismatch
    * - Ripple of OUT between chop states
      - aim 25 aF
-     - at most 8.96 aF
+     - at most 3.97 aF
      - schematic with extracted core, tt, mismatch
    * - Offset with 2 and 10 pF on the two inputs
      - within ±4 fF
-     - 0.96 fF
-     - schematic with extracted core, ff_hot
+     - -0.73 fF
+     - schematic with extracted core, tt
    * - Settling of FEOUT over the last 100 ns, 2 and 10 pF
      - at most 150 µV
-     - 62.8 µV
+     - 59.2 µV
      - schematic with extracted core, ff_hot
    * - READY after PD falls
      - at most 40 µs
@@ -194,15 +194,15 @@ capacitance, and "model" means the Python model. The corners are typical
      - schematic with extracted core, every corner
    * - First sample after READY against its settled value
      - at most 0.1 % FS
-     - 0.0001 % FS
-     - schematic with extracted core, ff_hot
+     - 0.0002 % FS
+     - schematic with extracted core, tt
    * - Power-down current, both supplies, 3.6 V, 85 °C
      - at most 1 µA
-     - 0.60 µA
+     - 0.59 µA
      - schematic with extracted core, ff_hot
    * - Active current
      - at most 280 µA
-     - 209.8 µA
+     - 210.4 µA
      - schematic with extracted core, tt
    * - Front-end OTA gain, 10 pF
      - at least 66 dB
@@ -218,7 +218,7 @@ capacitance, and "model" means the Python model. The corners are typical
      - schematic with extracted core, ss_cold and ss_hot
    * - Model against transistors at five ΔC values
      - at most 0.2 % FS
-     - 0.042 % FS
+     - 0.030 % FS
      - model against schematic with extracted core, ff_hot
    * - Whole chain against a 200 Hz first-order response
      - at most 3 % FS
@@ -233,17 +233,19 @@ Timing
 ------
 
 CLK high is phase 1 and CLK low is phase 2. Inside the macro, the clock
-generator makes two non-overlapping phases with a gap of 10 to 19 ns over
-the corners and crossings. In phase 1, EXC rests at VMID, the reference
-capacitors' bottoms sit at VMID, the charge amplifier is autozeroed and its
-feedback capacitors are reset. In phase 2, EXC falls to VSS, the reference
+generator makes two non-overlapping phases with a gap of 9 to 17 ns over
+the four corners, and at least 7.6 ns at the crossings. In phase 1, EXC
+rests at VMID, the reference capacitors' bottoms sit at VMID, the charge
+amplifier is autozeroed and its feedback capacitors are reset. In phase 2, EXC falls to VSS, the reference
 bottoms rise to VEX, and the sensor charge moves into C_A. FEOUT is valid at
 the end of phase 2, and the filter takes it on an early copy of the phase-2
-edge, 9 to 18 ns before the front end is released.
+edge, 10 to 15 ns before the front end is released (8.2 ns at the
+ss_cold_hv crossing).
 
 The chopper swaps the inputs and outputs every eight samples (62.5 kHz).
-Its edges fall 19 to 38 ns into phase 1, while the autozero holds the input
-nodes, so a sample is never taken across a chop edge.
+Its edges fall 28 to 45 ns into phase 1 (23 ns at the ss_cold_hv
+crossing), while the autozero holds the input nodes, so a sample is never
+taken across a chop edge.
 
 The sequencer counts rising CLK edges from the first one that sees PD low.
 The times in the table follow from its counts, and the wake bench measured
@@ -375,4 +377,4 @@ model, because ngspice has no periodic noise analysis. The noise misses the
 8 aF stretch aim at every corner.
 
 The model does not hold the offset of OUT under mismatch. The offset bench
-measures it (0.63 fF at tt, 16 samples).
+measures it (0.62 fF at tt, 16 samples).

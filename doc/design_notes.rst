@@ -485,6 +485,74 @@ at the high supply make the 4 um stages fastest, and keep more than 2.6 ns
 of margin there. The former generator gave 10.02, 9.50 and 19.44 ns at the
 same crossing.
 
+With the present generator every transient bench of the sign-off
+configuration runs with KLU (active, clock, frontend, gain, inl,
+model_frontend, model_excitation, model_switches, offset, offset_unequal,
+ota_cm, powerdown, vref and wake), and the whole chain does too. In the CI
+run of 695281b every run of these benches finished at every corner, the 16
+mismatch runs of the offset bench and the three planted faults included. An
+earlier try of KLU, with the first cut of the clock path, stopped at least
+one corner or case (see the entry on simulation speed). The small-signal benches (ota, stability, bias,
+noise and the model's AC benches) take seconds and keep the default solver,
+and KLU was not tried there. The headroom and filter_gain benches of
+``benches/long.toml`` run outside CI and keep the default solver, and KLU
+was not tried there either.
+
+Whole-chain stops with the former generator
+-------------------------------------------
+
+The two early stops of the whole chain were run again on the circuits of
+a504f2f at reltol 1e-4, as the chain deck had then, with every node saved
+over the last 110 ns. Both stopped at the same instants as before: 20.0039
+us at ss_hot, 3.9 ns after a CLK rise, and 29.0279 us at ss_cold, 27.9 ns
+after a CLK fall. In both the step collapsed while the edge ran down the
+five 4 um stages of a phase delay, the phase-1 delay at ss_hot and the
+phase-2 delay at ss_cold. The long devices' gate-drain capacitance kicked
+each stage output past a rail by its input edge (at ss_cold d2 0.29 V below
+VSS, d3 0.25 V above AVDD, d4 0.22 V below VSS). The fifth output, loaded
+only by the minimum restoring inverter, stood 0.31 V (ss_hot) and 0.32 V
+(ss_cold) above AVDD, which biases the drain junction of that stage's pmos
+forward behind the junction series resistance of the kit's model. The stack
+nodes of the NAND gates that held still sat 0.22 to 0.30 V below VSS at
+both instants. This is the mechanism of the entry on transient stops. The
+ngspice message named AVDD in both runs, as it does when no node failed to
+converge. The stop at 322 us at ss_hot and reltol 8e-5 was not run again,
+because it takes 55 minutes to reach.
+
+The present generator has no minimum stage behind a long one: each long
+stage drives another long stage or a line driver. Its phase path holds no
+NAND2, only the two NAND3 of the early phase 2 and the chop latch. Its nodes
+still pass the rails at fast edges, by less. The clock bench was run for 10
+us with every node saved, on both generators (circuits of a504f2f and
+70b7abd), and the table gives the worst named node after the first
+microsecond.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Former generator, worst node past a rail
+     - Present generator, worst node past a rail
+   * - tt
+     - 0.81 V (first stage of the chop delay)
+     - 0.61 V (first stage of the phase-1 delay)
+   * - ss_cold
+     - 0.70 V (first stage of the chop delay)
+     - 0.62 V (level-shifter latch node, below VSS)
+   * - ss_hot
+     - 0.70 V (first stage of the chop delay)
+     - 0.58 V (level-shifter latch node, below VSS)
+   * - ff_hot
+     - 0.91 V (first stage of the chop delay)
+     - 0.69 V (first stage of the phase-2 delay)
+
+Every first 4 um stage is kicked about 0.5 to 0.7 V past a rail by the fast
+edge of the gate before it, in both generators, so the present one lowers
+the chance of a stop by having fewer such edges in series, not by removing
+them. The chain therefore runs at the reltol 8e-5 of the other macro
+benches, with KLU, and its runs at every corner are the test (see the next
+entry).
+
 Chop edges at the start of phase 1
 ----------------------------------
 

@@ -7,7 +7,11 @@ severity, the fix, and the bench or run that covers it. Findings R1 to R10
 come from the first review of the plan, and S1 and S2 from a second reading
 of it. Both reviews worked by hand calculation, and no simulation was run
 for them. W1 to W6 come from a review of the waveforms of the first cut at
-the typical corner.
+the typical corner. C1 to C3 come from a review of the macro at the
+specification's end, which read its netlists and documents, ran it from a
+clean clone and ran the whole chain at three corners. N4 and N5 come from a
+review of the plan's next steps by hand calculation, with no simulation; N1
+to N3 concern the zero-point trim and wait for it.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +138,7 @@ the typical corner.
        100 ns.
      - minor
      - The chop state passes a delay of five MIM-loaded 4 um stages behind
-       the latch, so the chop edges fall 28 to 43 ns after phase 1 rises
+       the latch, so the chop edges fall 28 to 45 ns after phase 1 rises
        over the corners.
      - ``clock`` bench, row ``chop_edge_delay``, at every corner and in the
        crossing runs (23 ns at ss_cold_hv). One run at ss_cold (schematic
@@ -169,3 +173,37 @@ the typical corner.
        1.1 pF at both MIM corners.
      - ``headroom`` bench (``benches/long.toml``, outside CI) at ss_cold and
        ff_hot, each with 0.9 and 1.1 pF, results in the design notes.
+   * - C2
+     - The clock path set the time-point rate of the whole macro: the clock
+       bench alone took 532 accepted points per us, and each CLK edge passed
+       about 25 transitions in series.
+     - major
+     - A clock generator counted in serial transitions: 14 at a CLK rise and
+       15 at a CLK fall from the level-shifter input (26 to the last chop
+       line), 140 MOS instances against 206.
+     - Side-by-side clock and wake benches at tt, old against new, in the
+       design notes (clock generator counted in serial transitions): the
+       clock bench from 6.30 to 3.82 CPU-s per simulated us, the wake bench
+       from 11.93 to 8.62, commit d791d85 against a504f2f.
+   * - C3
+     - Two layout builds on one machine failed: the kit's PCell library
+       writes its preprocessed modules into the shared temp folder under
+       fixed names and deletes them.
+     - minor
+     - ``make layout`` and ``make layout-picture`` run KLayout with a temp
+       folder of their own and remove it afterwards.
+     - Two clones ran ``make layout`` at the same time and both drew and
+       extracted the core (commit a43556a). Over 75 builds, three at a time,
+       the former recipe failed 3 and the present one none.
+   * - N4
+     - Twelve serial transitions cannot hold the clock rows: the early lead
+       and the gap are two delays in series, and at ss_cold_hv each 5 ns
+       delay needs about three 4 um stages.
+     - major
+     - The count was taken from the rows: at most 17 serial transitions at
+       a phase edge, three 4 um stages a delay, the chop edge budgeted on
+       its own, no single slow stage.
+     - Transition table and the clock rows at the four corners and the four
+       crossings in the design notes (clock bench, commit d791d85): gap at
+       least 7.65 ns, early lead at least 8.20 ns and chop edge at least
+       23.26 ns, all at ss_cold_hv, against 5, 5 and 15 ns.
