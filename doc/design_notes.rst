@@ -715,6 +715,15 @@ holds the input nodes, with the chop state alternating every sample, and the
 offset bench reads at 10 and 12 us. The next CI run took 199 CPU minutes.
 The gain read this way (2.9878 V/pF at tt) equals the one from separate runs.
 
+The CI run of 00b1300 took 275 CPU minutes on the machine of this work, over
+the 240 again. The same benches took 1.0 to 2.3 times as long there as in
+the CI run of 1ccec03 (210 CPU minutes on another machine), and the stability
+bench, which has no clock path, took twice as long, so most of the rise is
+the machine. The model bench repeats the INL bench's transient at every
+corner, the same circuit and stimulus with other vectors saved (1644 s of
+the run). That is the largest cut left that changes no row. It was not made
+in this work, and the item stays open in signoff/pending.
+
 Front-end settling at ff_hot
 ----------------------------
 

@@ -38,16 +38,17 @@ SystemVerilog sequencer wakes the macro from power-down and raises READY.
 ## Results
 
 Every figure below is from the `signoff run signoff/rancap.toml` that
-`.ci/run` made on a clean clone of commit 1ccec03 ("Run the INL, gain and
-model front-end benches at reltol 8e-5, record the clock-path attempt at the
-stops") on 2026-12-23, with the drawn ota_fc from its
-extracted netlist (capacitance only, fingers merged) in every bench and
-every other block from its schematic. "Worst" is the worst of the four
-corners of the locked limits (tt, ss_cold, ss_hot, ff_hot). The run ended
-SIGNOFF OPEN with 31 of 32 rows met (the open one, chain_function, is
-pending because it does not run in CI), and its three planted faults were
-caught. The whole chain is from `make chain` at tt on the circuits of commit
-0f29050, outside CI.
+`.ci/run` made on a clean clone of commit 00b1300 ("Record the stops of the
+former generator and where KLU runs, add review rows C2, C3 and N4, draw the
+layout picture in a temp folder of its own") on 2026-12-24, with the drawn
+ota_fc from its extracted netlist (capacitance only, fingers merged) in
+every bench and every other block from its schematic. "Worst" is the worst
+of the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot). The
+run ended SIGNOFF OPEN with 31 of 32 rows met (the open one, chain_function,
+is pending because it does not run in CI), and its three planted faults
+were caught. An earlier CI run of 695281b, with the same circuits and
+benches, gave the same figures. The whole chain is from `make
+chain-corners`, outside CI (see below).
 
 | row | limit | result | where |
 |---|---|---|---|
@@ -80,17 +81,19 @@ The stretch rows are printed and gate nothing: INL and the filter's held
 charge meet the 0.03 % stretch, and noise misses the 8 aF stretch at every
 corner.
 
-The whole macro simulates at about 7.3 CPU seconds per simulated
-microsecond (wake bench, 56 us, from the CI run below, eight runs at a time
-on 8 cores), against the 2 s aimed for. The same bench read 5.6 s in the CI
-run of a7c9205. The common-mode amplifier of the front end costs about 9 %
-(front-end bench at tt, 146 s without it and 159 s with it, two runs side by
-side on an otherwise idle machine). The rest of the difference has not been
-traced: a second CI run of commit e5f93b8, which changes only documents, on
-an otherwise idle machine took 30.6 minutes and 215 CPU minutes, about the
-same as the run above. The chain run at tt (`make chain`, 840 us)
-took 114 minutes of one thread on a loaded machine, about 8.1 s per
-microsecond.
+The whole macro simulates at 9.8 to 10.7 CPU seconds per simulated
+microsecond on this machine (wake bench, 56 us, in the CI run below, eight
+runs at a time on 8 cores), against the 2 s aimed for. The figure is the
+product of accepted time points per microsecond, Newton iterations per point
+and time per iteration, and the clock generator sets the point rate (design
+notes, clock generator counted in serial transitions). Side by side on this
+machine at tt, the present generator took the wake bench from 11.93 to 8.62
+CPU-s per simulated us and the clock bench from 6.30 to 3.82, against the
+former one of a504f2f. This machine evaluates the same netlists more slowly
+than the one of the earlier CI runs: the former wake bench took 11.93 CPU-s
+per simulated us here and 7.3 in the CI run of 1ccec03, and the stability
+bench, which has no clock path, took 106 s here against 51 s there, so
+figures of the two machines do not compare.
 
 ## Drawn core
 
@@ -206,32 +209,39 @@ Open items, with their measured figures and reasons, are listed in
 Run time of each bench over all its runs, from the run folders of the CI run
 above (`python3 scripts/bench_times.py`, the time from each run's command
 file to its last log line). Every run is one ngspice thread, and signoff ran
-eight at a time on 8 cores, so each figure is close to its CPU time on that
-loaded machine. The whole `.ci/run` took 31.1 minutes of wall time and
-210 CPU minutes (user time of the whole job), within the 240 CPU minutes
-that a 2-core CI machine allows. The `make chain` run shared the machine for
-the first 7 minutes of it.
+eight at a time on 8 cores, so each figure is close to its CPU time. The
+whole `.ci/run` took 38.7 minutes of wall time and 275 CPU minutes (user and
+system time of the whole job). The machine ran nothing else meanwhile: the
+chain runs of `make chain-corners` that shared it were stopped for the
+length of the CI run and continued afterwards. 275 CPU minutes is over the
+240 that a 2-core CI machine allows, and the item stays open in
+`signoff/pending` (ci_cpu_time). The same benches took 1.0 to 2.3 times as
+long on this machine as in the CI run of 1ccec03 (210 CPU minutes on
+another machine): the clock bench, which the present generator made 1.65
+times cheaper on one machine, took the same time, and the stability bench,
+which it does not touch, twice as long.
 
 | bench | runs | time, s | longest run, s |
 |---|---|---|---|
-| offset | 16 (mismatch at tt) | 3938 | 277 |
-| wake | 4 | 1638 | 420 |
-| gain | 4 | 1602 | 419 |
-| inl | 4 | 1332 | 349 |
-| offset_unequal | 4 | 942 | 243 |
-| active | 1 | 731 | 731 |
-| frontend | 4 | 637 | 164 |
-| powerdown | 4 | 295 | 89 |
-| clock | 4 | 140 | 37 |
-| vref | 4 | 58 | 15 |
-| stability | 4 | 51 | 15 |
-| ota_cm, ota, bias | 4 each | 9, 3 and 3 | 3 |
-| all | 65 | 11379 | |
+| offset | 16 (mismatch at tt) | 4954 | 325 |
+| wake | 4 | 2263 | 600 |
+| gain | 4 | 1819 | 478 |
+| inl | 4 | 1484 | 383 |
+| offset_unequal | 4 | 1229 | 322 |
+| active | 1 | 975 | 975 |
+| frontend | 4 | 877 | 235 |
+| powerdown | 4 | 414 | 120 |
+| clock | 4 | 140 | 38 |
+| vref | 4 | 114 | 30 |
+| stability | 4 | 106 | 29 |
+| ota_cm, bias, ota | 4 each | 20, 7 and 6 | 6 |
+| all | 65 | 14408 | |
 
 The noise, model, logic and flow benches are command benches with no run
-folder of this kind and are not in the table: the model bench takes about
-15 CPU minutes over its four corners (one front-end transient each), the
-flow about 2 minutes, and noise and logic seconds.
+folder of this kind and are not in the table. From the times of their
+command logs in the same run, the model bench took 1644 s over its four
+corners (one front-end transient each, the same circuit and stimulus as the
+INL bench), the flow 192 s, noise 23 s and logic 8 s.
 
 The chain bench (`make chain`) is not in CI, because one run over a filter
 time constant took 114 minutes of one thread at tt.
