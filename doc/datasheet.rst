@@ -222,12 +222,14 @@ capacitance, and "model" means the Python model. The corners are typical
      - model against schematic with extracted core, ff_hot
    * - Whole chain against a 200 Hz first-order response
      - at most 3 % FS
-     - 0.763 % FS
-     - schematic with extracted core, tt, ``make chain`` outside CI
+     - 1.039 % FS
+     - schematic with extracted core, ff_hot, ``make chain-corners`` outside CI
 
-All rows except the whole chain are from the CI run of commit 1ccec03 on
-2026-12-23. The whole chain is from ``make chain`` on the circuits of commit
-0f29050 on the same day.
+All rows except the whole chain are from the CI run of commit 00b1300 on
+2026-12-24. The whole chain is from ``make chain-corners`` on the circuits
+of commit 70b7abd on the same day: at every corner it met the row with the
+CLK cable at 0.50 and 0.53 pF (tt 0.758, ss_cold 0.554, ss_hot 0.553 and
+ff_hot 1.039 % FS), each run taking 150 to 162 CPU minutes.
 
 Timing
 ------
@@ -369,8 +371,9 @@ cascodes interdigitated with dummies and guard rings.
 Limitations
 -----------
 
-The whole chain takes about two hours of one thread per corner, so it is
-simulated only at tt, outside CI.
+The whole chain takes 150 to 162 minutes of one thread per corner, so it is
+simulated outside CI. Its third variant, with the step three samples
+later, has not been run to its end.
 
 The noise figures are estimates from .noise in each phase, folded by the
 model, because ngspice has no periodic noise analysis. The noise misses the

@@ -553,6 +553,81 @@ them. The chain therefore runs at the reltol 8e-5 of the other macro
 benches, with KLU, and its runs at every corner are the test (see the next
 entry).
 
+Whole chain at every corner
+---------------------------
+
+``make chain-corners`` ran the chain on the circuits of 70b7abd (the present
+generator, reltol 8e-5, KLU) in two variants at the four corners: the base
+deck (CLK cable 0.50 pF, step at 40.3 us) and ``chain_cable`` (0.53 pF).
+Every run finished and met chain_function (at most 3 % FS). The runs shared
+the machine, eight or twelve at a time, so the CPU times come from ``ps``
+samples of each process, taken every 5 s near its end (for the two ss_hot
+runs, from one sample 8 and 10 minutes before the end, at one core each),
+and are good to about a minute. The ngspice time figures of these runs are
+wall-clock time and are not used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, variant
+     - Response error, % FS
+     - CPU minutes
+     - Points per us, iterations per point
+     - ms per iteration, CPU-s per simulated us
+   * - tt, chain
+     - 0.7584
+     - 158
+     - 402, 4.71
+     - 5.94, 11.2
+   * - tt, chain_cable
+     - 0.7584
+     - 160
+     - 403, 4.73
+     - 5.94, 11.3
+   * - ss_cold, chain
+     - 0.5538
+     - 161
+     - 406, 4.71
+     - 5.95, 11.4
+   * - ss_cold, chain_cable
+     - 0.5539
+     - 162
+     - 407, 4.71
+     - 5.97, 11.4
+   * - ss_hot, chain
+     - 0.5532
+     - 150
+     - 380, 4.69
+     - 5.96, 10.6
+   * - ss_hot, chain_cable
+     - 0.5532
+     - 151
+     - 380, 4.69
+     - 6.01, 10.7
+   * - ff_hot, chain
+     - 1.039
+     - 158
+     - 399, 4.75
+     - 5.92, 11.2
+   * - ff_hot, chain_cable
+     - 1.039
+     - 157
+     - 400, 4.75
+     - 5.85, 11.1
+
+The ss_hot runs are the first whole-chain runs that finished at that
+corner. The two variants of a corner differ in their accepted points (321321
+against 321388 at ss_hot) and agree in the figure to 1e-4 % FS, as the
+response should not depend on the CLK edge. About 28 % of the time points
+were rejected in every run. The third variant, ``chain_late`` (step at 46.3
+us), was started at the four corners with the others and stopped after
+about 16 CPU minutes each, because the twelve runs would not have finished
+within this work's time; it has not been run to its end.
+
+One chain run takes 150 to 162 CPU minutes on this machine, so the chain at
+the four corners takes about 630 CPU minutes, more than twice the 240 that
+the whole of CI may take, and the chain stays outside CI.
+
 Chop edges at the start of phase 1
 ----------------------------------
 

@@ -173,6 +173,23 @@ to N3 concern the zero-point trim and wait for it.
        1.1 pF at both MIM corners.
      - ``headroom`` bench (``benches/long.toml``, outside CI) at ss_cold and
        ff_hot, each with 0.9 and 1.1 pF, results in the design notes.
+   * - C1
+     - The whole chain stopped by chance off tt: "timestep too small" at
+       29.0 us at ss_cold and at 20.0 us at ss_hot (reltol 1e-4), and at
+       322 us at ss_hot (reltol 8e-5).
+     - critical
+     - The stops at 20.0 and 29.0 us were run again with every node saved.
+       Both fell while an edge ran down a phase delay of five 4 um stages
+       whose last output, loaded by a minimum inverter, stood 0.31 to 0.32
+       V above AVDD (design notes, whole-chain stops with the former
+       generator). The present generator has no such stage and fewer edges
+       in series, and the chain runs at the reltol 8e-5 of the other macro
+       benches, with KLU.
+     - ``make chain-corners`` on the circuits of 70b7abd: the base deck and
+       ``chain_cable`` finished and met chain_function at tt, ss_cold,
+       ss_hot and ff_hot (0.55 to 1.04 % FS, design notes, whole chain at
+       every corner). The third variant, ``chain_late``, has not been run to
+       its end, so C1 stays open for it.
    * - C2
      - The clock path set the time-point rate of the whole macro: the clock
        bench alone took 532 accepted points per us, and each CLK edge passed
@@ -207,3 +224,17 @@ to N3 concern the zero-point trim and wait for it.
        crossings in the design notes (clock bench, commit d791d85): gap at
        least 7.65 ns, early lead at least 8.20 ns and chop edge at least
        23.26 ns, all at ss_cold_hv, against 5, 5 and 15 ns.
+   * - N5
+     - The CPU aim and the CI budget do not close: a static device costs as
+       much per iteration as a switching one, and the chain at four corners
+       would need about 270 CPU minutes by itself.
+     - major
+     - The cost is written as accepted points per us times iterations per
+       point times time per iteration, and the present generator was
+       measured on the clock bench first. The chain stays a make target
+       with its row pending, because its measured rate does not fit the
+       budget.
+     - Side-by-side table in the design notes (clock generator counted in
+       serial transitions); bench times of the CI run of 00b1300 in the
+       README (275 CPU minutes on this machine, over the budget and open as
+       ci_cpu_time); the chain's rate from ``make chain-corners``.
