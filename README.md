@@ -82,7 +82,7 @@ charge meet the 0.03 % stretch, and noise misses the 8 aF stretch at every
 corner.
 
 The whole macro simulates at 9.8 to 10.7 CPU seconds per simulated
-microsecond on this machine (wake bench, 56 us, in the CI run below, eight
+microsecond on this machine (wake bench, 56 us, in the CI run of 00b1300, eight
 runs at a time on 8 cores), against the 2 s aimed for. The figure is the
 product of accepted time points per microsecond, Newton iterations per point
 and time per iteration, and the clock generator sets the point rate (design
