@@ -20,10 +20,11 @@ for corner in $corners; do
     done
 done | xargs -P "$jobs" -L 1 sh -c '
     echo "chain: $0 $1 started $(date +%H:%M)"
-    signoff sim benches/long.toml "$1" --corner "$0" --out "build/chain/$0.$1" > "build/chain/$0.$1.log" 2>&1
+    /usr/bin/time -f "cpu_s=%U %S" -o "build/chain/$0.$1.time" \
+        signoff sim benches/long.toml "$1" --corner "$0" --out "build/chain/$0.$1" > "build/chain/$0.$1.log" 2>&1
     echo "chain: $0 $1 ended $(date +%H:%M)"'
 
-# print each run's figure, CPU time and points
+# print each run's figure, CPU time (user and system, from time) and points
 status=0
 printf '%-8s %-12s %-22s %-10s %-10s %s\n' corner variant response_error_pct_fs cpu_s points_per_us note
 for corner in $corners; do
@@ -31,7 +32,7 @@ for corner in $corners; do
         log="$out/$corner.$variant.log"
         run=$(find "$out/$corner.$variant" -name run.log 2>/dev/null | head -n 1)
         figure=$(grep -o 'response_error_pct_fs=[0-9.e+-]*' "$log" | tail -n 1 | cut -d= -f2)
-        cpu=$(awk -F'= ' '/Total analysis time/ {print $2}' "$run" 2>/dev/null | tail -n 1)
+        cpu=$(awk '/^cpu_s=/ {sub("cpu_s=", ""); printf "%.0f", $1 + $2}' "$out/$corner.$variant.time" 2>/dev/null)
         points=$(awk -F'= ' '/Accepted timepoints/ {print $2}' "$run" 2>/dev/null | tail -n 1)
         note=$(grep -m 1 -i 'timestep too small\|error' "$run" "$log" 2>/dev/null | head -n 1 | cut -c1-80)
         step=$(grep -o 'step_time_us = [0-9.]*' "$run" 2>/dev/null | tail -n 1 | awk '{print $3}')
