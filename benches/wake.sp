@@ -18,7 +18,9 @@ vpd pd_raw 0 pwl(0 {dvdd} 5.3u {dvdd} 5.302u 0)
 set num_threads=1
 save dvdd pd ready feoutp feoutn xdut.xcore.vmid xdut.xcore.xfe.op xdut.xcore.xfe.on
 * start from the supply ramp, not from a DC operating point
-tran 20n 56u uic
+* READY rises at 30 us, so the last read, one chop period after the first
+* sample after READY, falls at 48 us at the latest.
+tran 20n 49u uic
 
 * READY against PD falling, at half DVDD
 let half = 0.5 * v(dvdd)[length(v(dvdd)) - 1]
