@@ -225,7 +225,7 @@ capacitance, and "model" means the Python model. The corners are typical
      - 1.039 % FS
      - schematic with extracted core, ff_hot, ``make chain-corners`` outside CI
 
-All rows except the whole chain are from the CI run of commit 00b1300 on
+All rows except the whole chain are from the CI run of commit f409c2d on
 2026-12-24. The whole chain is from ``make chain-corners`` on the circuits
 of commit 70b7abd on the same day: at every corner it met the row with the
 CLK cable at 0.50 and 0.53 pF (tt 0.758, ss_cold 0.554, ss_hot 0.553 and

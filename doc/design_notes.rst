@@ -796,8 +796,54 @@ the CI run of 1ccec03 (210 CPU minutes on another machine), and the stability
 bench, which has no clock path, took twice as long, so most of the rise is
 the machine. The model bench repeats the INL bench's transient at every
 corner, the same circuit and stimulus with other vectors saved (1644 s of
-the run). That is the largest cut left that changes no row. It was not made
-in this work, and the item stays open in signoff/pending.
+the run).
+
+Three cuts were then weighed against the CI time, on the circuits of
+1142632:
+
+- Shared runs. The model bench repeats the INL bench's transient and the
+  front-end bench repeats the 10 pF run of the gain bench, about 2500 s of
+  the CI run of 00b1300 together. Each is a bench of its own row, and
+  signoff gives benches no shared results, so neither repeat can be dropped
+  without dropping the row's own bench. Not made.
+- Bench start-up. The front-end benches (front-end, gain, INL, model and
+  offset) simulate about 14 us of start-up before their first read, half
+  of their run time or more. With every read moved 6 us earlier, one
+  front-end run at tt took 5965 time points against 8105, and the five
+  benches would have taken about 40 CPU minutes less, scaled from the bench
+  times of the CI run of 00b1300. FEOUT had settled by then: at ff_hot with
+  -250 fF the state-A samples at 8 and 14 us differed by 17 uV (0.002 % FS),
+  and the gain read this way at tt was 2.98799 V/pF against 2.98796. The
+  input common mode had not. At ff_hot it stood at 1.3654, 1.4308, 1.4635,
+  1.4798 and 1.4879 V at the ends of phase 1 of the samples that end at 6,
+  8, 10, 12 and 14 us, and at 1.4951 V at 20 us, halving its distance to the
+  settled level in every sample, as the equal refresh and sense capacitors
+  of the common-mode loop (cmfb_sc) set. An autozero release at 2 us
+  instead of 4 us left every read from 6 to 20 us within 9 uV at ff_hot,
+  ss_hot and ss_cold, and the reads of the front-end bench at tt within
+  2 uV, so the convergence runs from the supply ramp, not from the
+  autozero release. Reads from 8 us on would bring back the review finding
+  W4 (reads while the input common mode converges), so the benches keep
+  their timing and read from 13.97 us on, where the input common mode is
+  about 8 mV from its settled level at ff_hot. A preset of the loop's
+  capacitors at start-up would let the benches read earlier; that is a
+  change of the front end and was not made.
+- Wake bench end. The wake bench ran to 56 us, and its last read falls at
+  48 us at the latest. It now ends at 49 us, which left ready_delay and
+  wake_sample_error as they were at tt and ss_cold (24.703 us; 0.000213 and
+  0.0000933 % FS) and takes about an eighth off its run time. Made.
+
+These figures come from ``signoff sim`` runs of copies of the front-end
+deck with extra reads, with the autozero release at 2 us and with the reads
+moved, kept outside the repository.
+
+The CI run of f409c2d, with the shorter wake bench, took 269 CPU minutes
+and 37.9 minutes on 8 cores, with nothing else running, and printed the
+same figures as the run of 00b1300. The wake bench took 1797 s against
+2263 s; the benches not changed took between 14 % less and 14 % more than
+in the run of 00b1300, so the run-to-run spread on this machine is as large
+as the cut. CI stays over the 240 CPU minutes, and the item stays open in
+signoff/pending.
 
 Front-end settling at ff_hot
 ----------------------------

@@ -235,6 +235,6 @@ to N3 concern the zero-point trim and wait for it.
        with its row pending, because its measured rate does not fit the
        budget.
      - Side-by-side table in the design notes (clock generator counted in
-       serial transitions); bench times of the CI run of 00b1300 in the
-       README (275 CPU minutes on this machine, over the budget and open as
-       ci_cpu_time); the chain's rate from ``make chain-corners``.
+       serial transitions); bench times of the CI run of f409c2d in the
+       README (269 CPU minutes on this machine, over the budget and open as
+       ci_cpu_time, with the cuts weighed in the design notes); the chain's rate from ``make chain-corners``.

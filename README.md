@@ -38,16 +38,15 @@ SystemVerilog sequencer wakes the macro from power-down and raises READY.
 ## Results
 
 Every figure below is from the `signoff run signoff/rancap.toml` that
-`.ci/run` made on a clean clone of commit 00b1300 ("Record the stops of the
-former generator and where KLU runs, add review rows C2, C3 and N4, draw the
-layout picture in a temp folder of its own") on 2026-12-24, with the drawn
+`.ci/run` made on a clean clone of commit f409c2d ("End the wake bench at 49
+us, a microsecond after its last read") on 2026-12-24, with the drawn
 ota_fc from its extracted netlist (capacitance only, fingers merged) in
 every bench and every other block from its schematic. "Worst" is the worst
 of the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot). The
 run ended SIGNOFF OPEN with 31 of 32 rows met (the open one, chain_function,
 is pending because it does not run in CI), and its three planted faults
-were caught. An earlier CI run of 695281b, with the same circuits and
-benches, gave the same figures. The whole chain is from `make
+were caught. The CI runs of 00b1300 and 1200bf9, with the same circuits and
+the wake bench to 56 us, printed the same figures to the last digit. The whole chain is from `make
 chain-corners`, outside CI (see below).
 
 | row | limit | result | where |
@@ -81,8 +80,8 @@ The stretch rows are printed and gate nothing: INL and the filter's held
 charge meet the 0.03 % stretch, and noise misses the 8 aF stretch at every
 corner.
 
-The whole macro simulates at 9.8 to 10.7 CPU seconds per simulated
-microsecond on this machine (wake bench, 56 us, in the CI run of 00b1300, eight
+The whole macro simulates at 8.3 to 10.0 CPU seconds per simulated
+microsecond on this machine (wake bench, 49 us, in the CI run of f409c2d, eight
 runs at a time on 8 cores), against the 2 s aimed for. The figure is the
 product of accepted time points per microsecond, Newton iterations per point
 and time per iteration, and the clock generator sets the point rate (design
@@ -210,38 +209,42 @@ Run time of each bench over all its runs, from the run folders of the CI run
 above (`python3 scripts/bench_times.py`, the time from each run's command
 file to its last log line). Every run is one ngspice thread, and signoff ran
 eight at a time on 8 cores, so each figure is close to its CPU time. The
-whole `.ci/run` took 38.7 minutes of wall time and 275 CPU minutes (user and
+whole `.ci/run` took 37.9 minutes of wall time and 269 CPU minutes (user and
 system time of the whole job). The machine ran nothing else meanwhile: the
 chain runs of `make chain-corners` that shared it were stopped for the
-length of the CI run and continued afterwards. 275 CPU minutes is over the
+length of the CI run and continued afterwards. 269 CPU minutes is over the
 240 that a 2-core CI machine allows, and the item stays open in
-`signoff/pending` (ci_cpu_time). The same benches took 1.0 to 2.3 times as
-long on this machine as in the CI run of 1ccec03 (210 CPU minutes on
-another machine): the clock bench, which the present generator made 1.65
+`signoff/pending` (ci_cpu_time), with the cuts that were weighed in the
+design notes (bench cost in CI). The wake bench now ends at 49 us instead
+of 56; the other benches are those of the CI run of 00b1300 (275 CPU
+minutes), where every bench of more than a minute took within 14 % of
+its time here. In the CI run of 00b1300 the benches took 1.0 to 2.3
+times as long on this machine as in the CI run of 1ccec03 (210 CPU minutes
+on another machine): the clock bench, which the present generator made 1.65
 times cheaper on one machine, took the same time, and the stability bench,
 which it does not touch, twice as long.
 
 | bench | runs | time, s | longest run, s |
 |---|---|---|---|
-| offset | 16 (mismatch at tt) | 4954 | 325 |
-| wake | 4 | 2263 | 600 |
-| gain | 4 | 1819 | 478 |
-| inl | 4 | 1484 | 383 |
-| offset_unequal | 4 | 1229 | 322 |
-| active | 1 | 975 | 975 |
-| frontend | 4 | 877 | 235 |
-| powerdown | 4 | 414 | 120 |
-| clock | 4 | 140 | 38 |
-| vref | 4 | 114 | 30 |
-| stability | 4 | 106 | 29 |
-| ota_cm, bias, ota | 4 each | 20, 7 and 6 | 6 |
-| all | 65 | 14408 | |
+| offset | 16 (mismatch at tt) | 5078 | 339 |
+| gain | 4 | 1978 | 525 |
+| wake | 4 | 1797 | 489 |
+| inl | 4 | 1691 | 454 |
+| offset_unequal | 4 | 1116 | 287 |
+| active | 1 | 888 | 888 |
+| frontend | 4 | 827 | 215 |
+| powerdown | 4 | 412 | 107 |
+| clock | 4 | 126 | 39 |
+| vref | 4 | 99 | 27 |
+| stability | 4 | 95 | 27 |
+| ota_cm, ota, bias | 4 each | 20, 7 and 4 | 6 |
+| all | 65 | 14140 | |
 
 The noise, model, logic and flow benches are command benches with no run
 folder of this kind and are not in the table. From the times of their
-command logs in the same run, the model bench took 1644 s over its four
+command logs in the same run, the model bench took 1513 s over its four
 corners (one front-end transient each, the same circuit and stimulus as the
-INL bench), the flow 192 s, noise 23 s and logic 8 s.
+INL bench), the flow 169 s, noise 26 s and logic 5 s.
 
 The chain benches (`make chain`, `make chain-corners`) are not in CI. On the
 circuits of 70b7abd, run eight at a time on this machine, the base deck and
