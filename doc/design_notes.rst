@@ -818,11 +818,12 @@ Three cuts were then weighed against the CI time, on the circuits of
   1.4798 and 1.4879 V at the ends of phase 1 of the samples that end at 6,
   8, 10, 12 and 14 us, and at 1.4951 V at 20 us, halving its distance to the
   settled level in every sample, as the equal refresh and sense capacitors
-  of the common-mode loop (cmfb_sc) set. An autozero release at 2 us
-  instead of 4 us left every read from 6 to 20 us within 9 uV at ff_hot,
-  ss_hot and ss_cold, and the reads of the front-end bench at tt within
-  2 uV, so the convergence runs from the supply ramp, not from the
-  autozero release. Reads from 8 us on would bring back the review finding
+  of the common-mode loop (cmfb_sc) set; at tt it stood at 1.4392 V at
+  8 us and 1.4909 V at 14 us. An autozero release at 2 us instead of 4 us
+  left every FEOUT read from 6 to 20 us within 9 uV at ff_hot, ss_hot and
+  ss_cold, the reads of the front-end bench at tt within 2 uV, and the
+  input common mode at ff_hot within 0.6 mV, so the convergence runs from
+  the supply ramp, not from the autozero release. Reads from 8 us on would bring back the review finding
   W4 (reads while the input common mode converges), so the benches keep
   their timing and read from 13.97 us on, where the input common mode is
   about 8 mV from its settled level at ff_hot. A preset of the loop's

@@ -194,8 +194,9 @@ whose staircase moves the ΔC in steps of `dstep` each time its control
 voltage rises by one volt. Step it only in phase 1, while the autozero
 holds the input nodes, and read the front-end output 30 ns before a CLK
 rising edge, at the end of phase 2. The input common mode converges by
-about half in every sample after the autozero release, so read from
-13.97 us on. The macro benches (wake, powerdown, active, chain) use
+about half in every sample from the supply ramp, whatever the autozero
+release, and is still about 8 mV from its settled level at 14 us at
+ff_hot, so read from 13.97 us on (design notes, bench cost in CI). The macro benches (wake, powerdown, active, chain) use
 `macro_bench.spice` instead, which drives CLK and PD into the whole macro
 with its sequencer, and each deck sets the CLK cable capacitance
 `clk_cable`.
