@@ -40,7 +40,7 @@ typical: rtl layout
 signoff: rtl layout
 	signoff run signoff/rancap.toml
 
-# The whole chain over one filter time constant takes 150 to 162 CPU minutes a run, so it runs here, not in CI.
+# The whole chain over one filter time constant takes 126 to 162 CPU minutes a run, so it runs here, not in CI.
 chain: rtl layout
 	signoff sim benches/long.toml chain --corner $(or $(CORNER),tt)
 

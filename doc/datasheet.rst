@@ -222,14 +222,17 @@ capacitance, and "model" means the Python model. The corners are typical
      - model against schematic with extracted core, ff_hot
    * - Whole chain against a 200 Hz first-order response
      - at most 3 % FS
-     - 1.039 % FS
-     - schematic with extracted core, ff_hot, ``make chain-corners`` outside CI
+     - 1.142 % FS
+     - schematic with extracted core, ff_hot, step three samples later,
+       ``make chain-corners`` outside CI
 
 All rows except the whole chain are from the CI run of commit f409c2d on
 2026-12-24. The whole chain is from ``make chain-corners`` on the circuits
 of commit 70b7abd on the same day: at every corner it met the row with the
 CLK cable at 0.50 and 0.53 pF (tt 0.758, ss_cold 0.554, ss_hot 0.553 and
-ff_hot 1.039 % FS), each run taking 150 to 162 CPU minutes.
+ff_hot 1.039 % FS) and with the step three samples later (tt 0.851,
+ss_cold 0.680, ss_hot 0.680 and ff_hot 1.142 % FS), each run taking 126 to
+162 CPU minutes.
 
 Timing
 ------
@@ -371,9 +374,8 @@ cascodes interdigitated with dummies and guard rings.
 Limitations
 -----------
 
-The whole chain takes 150 to 162 minutes of one thread per corner, so it is
-simulated outside CI. Its third variant, with the step three samples
-later, has not been run to its end.
+The whole chain takes 126 to 162 minutes of one thread per corner, so it is
+simulated outside CI.
 
 The noise figures are estimates from .noise in each phase, folded by the
 model, because ngspice has no periodic noise analysis. The noise misses the

@@ -559,7 +559,8 @@ Whole chain at every corner
 ``make chain-corners`` ran the chain on the circuits of 70b7abd (the present
 generator, reltol 8e-5, KLU) in two variants at the four corners: the base
 deck (CLK cable 0.50 pF, step at 40.3 us) and ``chain_cable`` (0.53 pF).
-Every run finished and met chain_function (at most 3 % FS). The runs shared
+Every run finished and met chain_function (at most 3 % FS). The third
+variant came later and is described below the table. The runs shared
 the machine, eight or twelve at a time, so the CPU times come from ``ps``
 samples of each process, taken every 5 s near its end (for the two ss_hot
 runs, from one sample 8 and 10 minutes before the end, at one core each),
@@ -614,18 +615,50 @@ wall-clock time and are not used.
      - 157
      - 400, 4.75
      - 5.85, 11.1
+   * - tt, chain_late
+     - 0.8505
+     - 132
+     - 405, 4.70
+     - 4.92, 9.37
+   * - ss_cold, chain_late
+     - 0.6804
+     - 136
+     - 409, 4.71
+     - 4.98, 9.61
+   * - ss_hot, chain_late
+     - 0.6798
+     - 126
+     - 382, 4.69
+     - 4.98, 8.93
+   * - ff_hot, chain_late
+     - 1.142
+     - 132
+     - 402, 4.75
+     - 4.88, 9.32
 
 The ss_hot runs are the first whole-chain runs that finished at that
-corner. The two variants of a corner differ in their accepted points (321321
+corner. The base deck and chain_cable of a corner differ in their accepted points (321321
 against 321388 at ss_hot) and agree in the figure to 1e-4 % FS, as the
 response should not depend on the CLK edge. About 28 % of the time points
-were rejected in every run. The third variant, ``chain_late`` (step at 46.3
-us), was started at the four corners with the others and stopped after
-about 16 CPU minutes each, because the twelve runs would not have finished
-within this work's time; it has not been run to its end.
+were rejected in every run.
 
-One chain run takes 150 to 162 CPU minutes on this machine, so the chain at
-the four corners takes about 630 CPU minutes, more than twice the 240 that
+The third variant, ``chain_late`` (step at 46.3 us, three samples later),
+ran to its end at the four corners in ``make chain-corners`` of 0186ca0,
+whose circuits and benches are those of 70b7abd, four runs at a time. The
+runs were stopped for the 40 minutes of a CI run and went on afterwards;
+their CPU times come from ``time`` (user and system time of each
+``signoff sim``), so the stop does not enter them. Every run finished and
+met chain_function. With four runs on the machine instead of eight to
+twelve, a time point cost about 4.9 ms per iteration against 5.9, at the
+same points per us and iterations per point, so the lower CPU times come
+from the lighter load on the machine, not from the deck. The figures are
+0.09 to 0.13 % FS higher than those of the other two variants at every
+corner. The step falls at another place in its chop state, and the filter
+takes one sample from each chop state, which may set the lag against the
+ideal response; that cause has not been checked.
+
+One chain run takes 126 to 162 CPU minutes on this machine, so the chain at
+the four corners takes 525 to 630 CPU minutes, more than twice the 240 that
 the whole of CI may take, and the chain stays outside CI.
 
 Chop edges at the start of phase 1

@@ -188,8 +188,9 @@ to N3 concern the zero-point trim and wait for it.
      - ``make chain-corners`` on the circuits of 70b7abd: the base deck and
        ``chain_cable`` finished and met chain_function at tt, ss_cold,
        ss_hot and ff_hot (0.55 to 1.04 % FS, design notes, whole chain at
-       every corner). The third variant, ``chain_late``, has not been run to
-       its end, so C1 stays open for it.
+       every corner). ``make chain-corners`` of 0186ca0 (the same circuits
+       and benches): ``chain_late`` finished and met the row at the four
+       corners (0.68 to 1.14 % FS). Closed.
    * - C2
      - The clock path set the time-point rate of the whole macro: the clock
        bench alone took 532 accepted points per us, and each CLK edge passed

@@ -74,7 +74,7 @@ chain-corners`, outside CI (see below).
 | clock gap, filter early lead, chop edge | at least 5, 5 and 15 ns | 9.30, 9.93 and 27.5 ns | worst, ss_cold, ss_cold and ff_hot |
 | sequencer testbench mismatches, unknown outputs after reset | 0 and 0 | 0 and 0 | RTL and gate netlist |
 | sequencer flow violations, setup and hold slack | 0, at least 0 and 0 ns | 0, 599.5 ns and 0.130 ns | slow and fast corners, 5 % derate |
-| whole chain against a 200 Hz response | at most 3 % FS | 1.039 % FS | worst, ff_hot; every corner in two variants, `make chain-corners` on 70b7abd, not in CI (see signoff/pending) |
+| whole chain against a 200 Hz response | at most 3 % FS | 1.142 % FS | worst, ff_hot, step three samples later; every corner in three variants, `make chain-corners` on the circuits of 70b7abd, not in CI (see signoff/pending) |
 
 The stretch rows are printed and gate nothing: INL and the filter's held
 charge meet the 0.03 % stretch, and noise misses the 8 aF stretch at every
@@ -248,18 +248,21 @@ corners (one front-end transient each, the same circuit and stimulus as the
 INL bench), the flow 169 s, noise 26 s and logic 5 s.
 
 The chain benches (`make chain`, `make chain-corners`) are not in CI. On the
-circuits of 70b7abd, run eight at a time on this machine, the base deck and
-the `chain_cable` variant finished and met chain_function at every corner,
-each run taking 150 to 162 CPU minutes (10.6 to 11.4 CPU-s per simulated
-us), so the four corners alone would take about 630 CPU minutes:
+circuits of 70b7abd, all three variants finished and met chain_function at
+every corner. The base deck and `chain_cable` ran eight at a time on this
+machine and took 150 to 162 CPU minutes a run (10.6 to 11.4 CPU-s per
+simulated us); `chain_late` ran four at a time (`make chain-corners` of
+0186ca0, whose circuits and benches are those of 70b7abd) and took 126 to
+136 (8.9 to 9.6 CPU-s per simulated us). The four corners of one variant
+alone take 525 to 630 CPU minutes:
 
-| corner | base deck, % FS | chain_cable, % FS | CPU minutes a run |
-|---|---|---|---|
-| tt | 0.7584 | 0.7584 | 158 and 160 |
-| ss_cold | 0.5538 | 0.5539 | 161 and 162 |
-| ss_hot | 0.5532 | 0.5532 | 150 and 151 |
-| ff_hot | 1.039 | 1.039 | 158 and 157 |
+| corner | base deck, % FS | chain_cable, % FS | chain_late, % FS | CPU minutes a run |
+|---|---|---|---|---|
+| tt | 0.7584 | 0.7584 | 0.8505 | 158, 160 and 132 |
+| ss_cold | 0.5538 | 0.5539 | 0.6804 | 161, 162 and 136 |
+| ss_hot | 0.5532 | 0.5532 | 0.6798 | 150, 151 and 126 |
+| ff_hot | 1.039 | 1.039 | 1.142 | 158, 157 and 132 |
 
-The third variant, `chain_late`, has not been run to its end (design notes,
-whole chain at every corner).
+The chain_late figures are about 0.1 % FS higher at every corner; the cause
+has not been traced (design notes, whole chain at every corner).
 
