@@ -876,8 +876,10 @@ and 37.9 minutes on 8 cores, with nothing else running, and printed the
 same figures as the run of 00b1300. The wake bench took 1797 s against
 2263 s; the benches not changed took between 14 % less and 14 % more than
 in the run of 00b1300, so the run-to-run spread on this machine is as large
-as the cut. CI stays over the 240 CPU minutes, and the item stays open in
-signoff/pending.
+as the cut. A clean-clone CI run of 0427b23 (documents only changed since
+f409c2d) printed the same figures and took 310 CPU minutes and 43.7 minutes,
+with each of the six longest benches 5 to 29 % slower. CI stays over the 240
+CPU minutes, and the item stays open in signoff/pending.
 
 Front-end settling at ff_hot
 ----------------------------

@@ -219,7 +219,10 @@ length of the CI run and continued afterwards. 269 CPU minutes is over the
 design notes (bench cost in CI). The wake bench now ends at 49 us instead
 of 56; the other benches are those of the CI run of 00b1300 (275 CPU
 minutes), where every bench of more than a minute took within 14 % of
-its time here. In the CI run of 00b1300 the benches took 1.0 to 2.3
+its time here. A later clean-clone run of 0427b23, with the same benches and
+the same figures and nothing else running, took 310 CPU minutes and 43.7
+minutes, each of the six longest benches 5 to 29 % longer than here, so the
+speed of this machine varies by that much from run to run. In the CI run of 00b1300 the benches took 1.0 to 2.3
 times as long on this machine as in the CI run of 1ccec03 (210 CPU minutes
 on another machine): the clock bench, which the present generator made 1.65
 times cheaper on one machine, took the same time, and the stability bench,
