@@ -36,6 +36,11 @@ let fed = v(feoutp) - v(feoutn)
 meas tran first find fed at=$&first_time
 meas tran settled find fed at=$&settled_time
 let error = 100 * abs(first - settled) / 0.75
+* a late READY would put the settled read past the end of the run
+if settled_time > 49e-6
+  echo "wake: the settled read at $&settled_time s lies past the end of the run"
+  let error = 100
+end
 echo "first_sample_error_pct_fs = $&error"
 
 * VMID and output common mode at the ends of phase 2

@@ -644,14 +644,18 @@ were rejected in every run.
 
 The third variant, ``chain_late`` (step at 46.3 us, three samples later),
 ran to its end at the four corners in ``make chain-corners`` of 0186ca0,
-whose circuits and benches are those of 70b7abd, four runs at a time. The
+whose circuits and benches are those of 70b7abd, the four runs side by side
+with up to four other single-thread runs of this work for part of their
+time. The
 runs were stopped for the 40 minutes of a CI run and went on afterwards;
 their CPU times come from ``time`` (user and system time of each
 ``signoff sim``), so the stop does not enter them. Every run finished and
-met chain_function. With four runs on the machine instead of eight to
-twelve, a time point cost about 4.9 ms per iteration against 5.9, at the
-same points per us and iterations per point, so the lower CPU times come
-from the lighter load on the machine, not from the deck. The figures are
+met chain_function. They ran at the same points per us and iterations per
+point as the other two variants, at about 4.9 ms per iteration against
+5.9. That fits the lighter load of the machine (four to eight runs instead
+of eight to twelve), but the speed of this machine also varied by up to
+29 % between two CI runs of the same benches, so the lower times are no
+figure of the deck. The figures are
 0.09 to 0.13 % FS higher than those of the other two variants at every
 corner. The step falls at another place in its chop state, and the filter
 takes one sample from each chop state, which may set the lag against the

@@ -254,9 +254,10 @@ The chain benches (`make chain`, `make chain-corners`) are not in CI. On the
 circuits of 70b7abd, all three variants finished and met chain_function at
 every corner. The base deck and `chain_cable` ran eight at a time on this
 machine and took 150 to 162 CPU minutes a run (10.6 to 11.4 CPU-s per
-simulated us); `chain_late` ran four at a time (`make chain-corners` of
-0186ca0, whose circuits and benches are those of 70b7abd) and took 126 to
-136 (8.9 to 9.6 CPU-s per simulated us). The four corners of one variant
+simulated us); the four `chain_late` runs (`make chain-corners` of
+0186ca0, whose circuits and benches are those of 70b7abd) shared the
+machine with up to four other single-thread runs for part of their time and
+took 126 to 136 (8.9 to 9.6 CPU-s per simulated us). The four corners of one variant
 alone take 525 to 630 CPU minutes:
 
 | corner | base deck, % FS | chain_cable, % FS | chain_late, % FS | CPU minutes a run |
