@@ -21,7 +21,7 @@ xls3 az az_h az_l dvdd avdd 0 level_shift
 xls4 lrst lrst_h lrst_l dvdd avdd 0 level_shift
 xls5 pda pda_h pda_l dvdd avdd 0 level_shift
 xclk sclk_h sclk_l chop_h az_h lrst_h pda_h p1 p1b p2 p2b
-+ pa pab pb pbb pa2 pa2b pb2 pb2b pa2e pa2eb pb2e pb2eb paz pazb prst prstb pamp pampb plr plrb pd pdb
++ pa pab pb pbb pa2 pa2b pb2 pb2b pa2e pa2eb pb2e pb2eb paz pazb prst prstb pamp pampb plr plrb pd pdb ppre ppreb
 + avdd 0 clk_nonoverlap
 
 * phase-line loads, 40 fF of wire and about 40 fF of switch gates

@@ -6,40 +6,40 @@ Rancap front-end gain change between 2 pF and 10 pF parasitic
 .include benches/lib/supplies.spice
 .include benches/lib/stair_drive.spice
 
-.param dc=-250f dstep=62.5f cpp=10p cpn=10p cexc=10p chop_start=14.02u
+.param dc=-250f dstep=62.5f cpp=10p cpn=10p cexc=10p chop_start=8.02u
 .option method=gear reltol=8e-5 rshunt=1e12 klu
 .include benches/lib/frontend_bench.spice
 xsen exc inp inn stair mems_sensor_stair
 
-* the whole step from -250 to +250 fF in the phase 1 that starts at 16 us
-vstair stair 0 pwl(0 0 16.3u 0 16.302u 8)
+* the whole step from -250 to +250 fF in the phase 1 that starts at 10 us
+vstair stair 0 pwl(0 0 10.3u 0 10.302u 8)
 
 .control
 set num_threads=1
 save feoutp feoutn xdut.xfe.xp xdut.xfe.xn
 
 * one run at 10 pF and one at 2 pF on each input and on EXC
-* Each run reads -250 fF in state A at 14 us and B at 16 us, +250 fF in A at
-* 18 us and B at 20 us, and the settling over the last 100 ns of each sample.
+* Each run reads -250 fF in state A at 8 us and B at 10 us, +250 fF in A at
+* 12 us and B at 14 us, and the settling over the last 100 ns of each sample.
 foreach par 10 2
   let cap = $par * 1e-12
   alterparam cpp=$&cap
   alterparam cpn=$&cap
   alterparam cexc=$&cap
   reset
-  echo "gain: $par pF, transient to 20 us"
-  tran 20n 20u uic
+  echo "gain: $par pF, transient to 14 us"
+  tran 20n 14u uic
   let fed = v(feoutp) - v(feoutn)
   let vcm = (v(xdut.xfe.xp) + v(xdut.xfe.xn)) / 2
   let total = 0
-  foreach instant 13.97 15.97 17.97 19.97
+  foreach instant 7.97 9.97 11.97 13.97
     let at_sample = $instant * 1e-6
     let at_before = at_sample - 100e-9
     meas tran sample find fed at=$&at_sample
     meas tran before find fed at=$&at_before
     let settle = 1e6 * abs(sample - before)
     echo "settle_uv = $&settle"
-    if $instant < 17
+    if $instant < 11
       let total = total - sample
     else
       let total = total + sample
@@ -48,8 +48,8 @@ foreach par 10 2
   set gain{$par} = "$&total"
 
   * input common-mode step over phase 2 at -250 fF
-  meas tran cm_phase1 find vcm at=12.97u
-  meas tran cm_phase2 find vcm at=13.97u
+  meas tran cm_phase1 find vcm at=6.97u
+  meas tran cm_phase2 find vcm at=7.97u
   let step = 1000 * (cm_phase2 - cm_phase1)
   set step{$par} = "$&step"
 end

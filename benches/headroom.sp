@@ -16,8 +16,8 @@ set num_threads=1
 save feoutp feoutn xdut.xfe.op xdut.xfe.on
 
 * sweep the base capacitance and three inputs
-* Each run reads FEOUT over 13 to 18 us, both phases and both chop states,
-* and the samples of state A at 16 us and state B at 18 us.
+* Each run reads FEOUT over 7 to 12 us, both phases and both chop states,
+* and the samples of state A at 10 us and state B at 12 us.
 foreach base 0.9 1.1
   let cap = $base * 1e-12
   alterparam cbase=$&cap
@@ -34,16 +34,16 @@ foreach base 0.9 1.1
     alterparam dc=$&value
     reset
     echo "running cbase $base pF, dc $&value"
-    tran 20n 18u uic
+    tran 20n 12u uic
     let fed = v(feoutp) - v(feoutn)
     let vcm = (v(xdut.xfe.op) + v(xdut.xfe.on)) / 2
-    meas tran pmin min v(feoutp) from=13u to=18u
-    meas tran pmax max v(feoutp) from=13u to=18u
-    meas tran nmin min v(feoutn) from=13u to=18u
-    meas tran nmax max v(feoutn) from=13u to=18u
-    meas tran state_a find fed at=15.97u
-    meas tran state_b find fed at=17.97u
-    meas tran cm_end find vcm at=15.97u
+    meas tran pmin min v(feoutp) from=7u to=12u
+    meas tran pmax max v(feoutp) from=7u to=12u
+    meas tran nmin min v(feoutn) from=7u to=12u
+    meas tran nmax max v(feoutn) from=7u to=12u
+    meas tran state_a find fed at=9.97u
+    meas tran state_b find fed at=11.97u
+    meas tran cm_end find vcm at=9.97u
     let low = (pmin + nmin - abs(pmin - nmin)) / 2
     let high = (pmax + nmax + abs(pmax - nmax)) / 2
     echo "feout_min_v = $&low"

@@ -6,15 +6,15 @@ Rancap front-end and filter end-point INL over +/-250 fF at 10 pF parasitic
 .include benches/lib/supplies.spice
 .include benches/lib/stair_drive.spice
 
-.param dc=-250f dstep=125f cpp=10p cpn=10p cexc=10p chop_start=14.02u
+.param dc=-250f dstep=125f cpp=10p cpn=10p cexc=10p chop_start=8.02u
 .option method=gear reltol=8e-5 rshunt=1e12 klu
 .include benches/lib/frontend_bench.spice
 xsen exc inp inn stair mems_sensor_stair
 
-* one capacitance step in each phase 1 after a pair of samples, from 16.3 us
-* Level k is read in state A at 13.97 + 4k us and in state B 2 us later.
-vstair stair 0 pwl(0 0 16.3u 0 16.302u 1 20.3u 1 20.302u 2 24.3u 2 24.302u 3
-+ 28.3u 3 28.302u 4)
+* one capacitance step in each phase 1 after a pair of samples, from 10.3 us
+* Level k is read in state A at 7.97 + 4k us and in state B 2 us later.
+vstair stair 0 pwl(0 0 10.3u 0 10.302u 1 14.3u 1 14.302u 2 18.3u 2 18.302u 3
++ 22.3u 3 22.302u 4)
 
 .control
 set num_threads=1
@@ -23,8 +23,8 @@ save xdut.xlpf.xin1.left xdut.xlpf.xin1.right xdut.xlpf.xin3.left xdut.xlpf.xin3
 save xdut.xlpf.xin2.left xdut.xlpf.xin2.right xdut.xlpf.xin4.left xdut.xlpf.xin4.right
 
 * five levels in one run, from the supply ramp
-echo "inl: transient to 32.05 us"
-tran 20n 32.05u uic
+echo "inl: transient to 26.05 us"
+tran 20n 26.05u uic
 let fed = v(feoutp) - v(feoutn)
 let held_a = (v(xdut.xlpf.xin1.left) - v(xdut.xlpf.xin1.right)) - (v(xdut.xlpf.xin3.left) - v(xdut.xlpf.xin3.right))
 let held_b = (v(xdut.xlpf.xin2.left) - v(xdut.xlpf.xin2.right)) - (v(xdut.xlpf.xin4.left) - v(xdut.xlpf.xin4.right))
@@ -37,7 +37,7 @@ let outputs = vector(5)
 let held = vector(5)
 let gates_ok = 1
 foreach index 0 1 2 3 4
-  let time_a = 13.97e-6 + 4e-6 * $index
+  let time_a = 7.97e-6 + 4e-6 * $index
   let time_b = time_a + 2e-6
   let read_a = time_a + 38e-9
   let read_b = time_b + 38e-9

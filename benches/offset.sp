@@ -24,34 +24,34 @@ vclk clk_raw 0 pulse(0 {dvdd} 0 2n 2n 998n 2u)
 vpda pda_raw 0 pwl(0 {dvdd} 0.2u {dvdd} 0.202u 0)
 vaz az_raw 0 pwl(0 {dvdd} 4.02u {dvdd} 4.022u 0)
 
-* chop state A up to 14 us, then B and A for four samples each
-* The filter leaves its reset in the last state-A sample before 14 us, once
+* chop state A up to 8 us, then B and A for four samples each
+* The filter leaves its reset in the last state-A sample before 8 us, once
 * the front end has converged, and that sample is its first input.
-vchop chop_raw 0 pulse(0 {dvdd} 14.02u 2n 2n 7.998u 16u)
-vlrst lrst_raw 0 pwl(0 {dvdd} 12.52u {dvdd} 12.522u 0)
+vchop chop_raw 0 pulse(0 {dvdd} 8.02u 2n 2n 7.998u 16u)
+vlrst lrst_raw 0 pwl(0 {dvdd} 6.52u {dvdd} 6.522u 0)
 
 .control
 set num_threads=1
 save feoutp feoutn outp outn xdut.pa xdut.pb
 
 * run three chop states from the filter reset
-echo "offset: transient to 30 us"
-tran 20n 30u uic
+echo "offset: transient to 24 us"
+tran 20n 24u uic
 let outd = v(outp) - v(outn)
 let first = 1e30
 let second = 1e30
 let third = 1e30
-meas tran first find outd at=13.97u
-meas tran second find outd at=21.97u
-meas tran third find outd at=29.97u
+meas tran first find outd at=7.97u
+meas tran second find outd at=15.97u
+meas tran third find outd at=23.97u
 
 * check the chop state of each sample
 let state_first = 0
 let state_second = 0
 let state_third = 0
-meas tran state_first find v(xdut.pa) at=13.97u
-meas tran state_second find v(xdut.pb) at=21.97u
-meas tran state_third find v(xdut.pa) at=29.97u
+meas tran state_first find v(xdut.pa) at=7.97u
+meas tran state_second find v(xdut.pb) at=15.97u
+meas tran state_third find v(xdut.pa) at=23.97u
 let chop_ok = 1
 if state_first < 1.5 | state_second < 1.5 | state_third < 1.5
   echo "offset: a sample lies in the wrong chop state"
@@ -84,10 +84,10 @@ if chop_ok < 1
   let offset_b = 1e3
   let ripple = 1e6
 end
-* read the front end in state A at 14 us and in state B at 16 us
+* read the front end in state A at 8 us and in state B at 10 us
 let fed = v(feoutp) - v(feoutn)
-meas tran fe_a find fed at=13.97u
-meas tran fe_b find fed at=15.97u
+meas tran fe_a find fed at=7.97u
+meas tran fe_b find fed at=9.97u
 let fe_offset_a = 1000 * fe_a / 3.0
 let fe_offset_b = 1000 * fe_b / 3.0
 let fe_offset = (fe_offset_a + fe_offset_b) / 2

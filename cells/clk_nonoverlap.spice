@@ -71,7 +71,7 @@ x1 a y avdd vss cn_inv nlength=4u plength=4u
 xc y vss cap_cmim w=3.6u l=3.6u
 .ends cn_slow
 
-.subckt clk_nonoverlap sclk sclkl chop az lrst pda p1 p1b p2 p2b pa pab pb pbb pa2 pa2b pb2 pb2b pa2e pa2eb pb2e pb2eb paz pazb prst prstb pamp pampb plr plrb pd pdb avdd vss
+.subckt clk_nonoverlap sclk sclkl chop az lrst pda p1 p1b p2 p2b pa pab pb pbb pa2 pa2b pb2 pb2b pa2e pa2eb pb2e pb2eb paz pazb prst prstb pamp pampb plr plrb pd pdb ppre ppreb avdd vss
 
 * phase cores, phase 1 forced in power-down
 * Each core waits for the other phase line itself, so the gap holds
@@ -149,4 +149,10 @@ xplrb lrst pda plrb avdd vss cn_nor2 nwidth=1u pwidth=4u
 xplr plrb plr avdd vss cn_inv nwidth=1u pwidth=2u
 xpdb pda pdb avdd vss cn_inv nwidth=1u pwidth=2u
 xpd pdb pd avdd vss cn_inv nwidth=1u pwidth=2u
+
+* preset of the front end's common mode, high with az
+* Its edges wait on no phase: az falls at the start of a phase 1, and the
+* preset switches may open at any time in that phase.
+xppreb az ppreb avdd vss cn_inv nwidth=1u pwidth=2u
+xppre ppreb ppre avdd vss cn_inv nwidth=1u pwidth=2u
 .ends clk_nonoverlap

@@ -1,6 +1,6 @@
 * Rancap front end
 .subckt frontend inp inn exc feoutp feoutn vex vmid ibias
-+ p1 p1b p2 p2b pa pab pb pbb paz pazb prst prstb pamp pampb pd pdb avdd vss
++ p1 p1b p2 p2b pa pab pb pbb paz pazb prst prstb pamp pampb pd pdb ppre ppreb avdd vss
 
 * input chopper
 * Wide gates, because the sensor charge crosses them into up to 12 pF within phase 2.
@@ -49,6 +49,20 @@ xaz2 op xn paz pazb avdd vss tg_small
 * too slow for the common-mode charge that C_R leaves at the MIM corners.
 xcm xp xn cmsense vmid vbcm p1 p1b p2 p2b avdd vss cmfb_sc
 xcma cmsense vbcm vcmc pd pdb avdd vss cmfb_amp
+
+* common-mode preset while az is high
+* The OTA outputs, and through the closed autozero switches the input nodes,
+* sit at VMID while the loop's sense node sits at vbcm, so the sense
+* capacitors start from the settled state of the loop. Without it the sense
+* capacitors charge from the supply ramp, the input common mode stood about
+* 0.25 V low when az fell, and the refresh capacitors of equal size took it
+* only halfway in at each sample. The switches sit on the OTA outputs, not on the input nodes, and
+* open in phase 1 while the autozero holds the input nodes on the outputs.
+* Small gates as the C_A reset: they only hold a DC level, and little
+* channel charge lands on the sense node when they open.
+xpre1 on vmid ppre ppreb avdd vss tg_small
+xpre2 op vmid ppre ppreb avdd vss tg_small
+xpre3 cmsense vbcm ppre ppreb avdd vss tg_small
 
 * output chopper, small gates for the 1 pF pin and the filter input
 xcho1 on feoutp pa pab avdd vss tg_small

@@ -11,7 +11,7 @@ xls5 pda pda_h pda_l dvdd avdd vss level_shift
 
 * phases
 xclk sclk_h sclk_l chop_h az_h lrst_h pda_h p1 p1b p2 p2b
-+ pa pab pb pbb pa2 pa2b pb2 pb2b pa2e pa2eb pb2e pb2eb paz pazb prst prstb pamp pampb plr plrb pd pdb
++ pa pab pb pbb pa2 pa2b pb2 pb2b pa2e pa2eb pb2e pb2eb paz pazb prst prstb pamp pampb plr plrb pd pdb ppre ppreb
 + avdd vss clk_nonoverlap
 
 * bias and references
@@ -20,7 +20,7 @@ xref vex vmid ivmid pd pdb avdd vss vref
 
 * signal path
 xfe inp inn exc feoutp feoutn vex vmid ife
-+ p1 p1b p2 p2b pa pab pb pbb paz pazb prst prstb pamp pampb pd pdb avdd vss frontend
++ p1 p1b p2 p2b pa pab pb pbb paz pazb prst prstb pamp pampb pd pdb ppre ppreb avdd vss frontend
 xlpf feoutp feoutn outp outn vmid ilpf
 + pa pab pb pbb pa2 pa2b pb2 pb2b pa2e pa2eb pb2e pb2eb p1 p1b p2 p2b plr plrb pd pdb avdd vss lpf
 
@@ -60,4 +60,6 @@ cw_pamp pamp vss 40f
 cw_pampb pampb vss 40f
 cw_plr plr vss 40f
 cw_plrb plrb vss 40f
+cw_ppre ppre vss 20f
+cw_ppreb ppreb vss 20f
 .ends rancap_core

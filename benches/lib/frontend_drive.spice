@@ -14,7 +14,7 @@ vclk clk_raw 0 pulse(0 {dvdd} 0 2n 2n 998n 2u)
 vpda pda_raw 0 pwl(0 {dvdd} 0.2u {dvdd} 0.202u 0)
 vaz az_raw 0 pwl(0 {dvdd} 4.02u {dvdd} 4.022u 0)
 
-* chop state A up to the sample ending at 16 us, then B for four samples
-* The input common mode converges by about half in every sample after the
-* release, so the benches read from 13.97 us on.
-vchop chop_raw 0 pulse(0 {dvdd} 16.02u 2n 2n 7.998u 16u)
+* chop state A up to the sample ending at 10 us, then B for four samples
+* The common-mode preset leaves the input common mode a few mV from its
+* settled level when az falls, so the benches read from 7.97 us on.
+vchop chop_raw 0 pulse(0 {dvdd} 10.02u 2n 2n 7.998u 16u)
