@@ -63,9 +63,9 @@ end
 * reset and extrapolated. Each chop state dumps Cd/C3 of what remains of the
 * start-up error (250.1 fF over 24.87 pF, perimeter included), so the error
 * shrinks by a = 1 - Cd/C3 from one chop state to the next, and the samples
-* are sA + c, sB + c a and sA + c a^2. A slower start-up mode remains: two
-* samples run on to 54 us settled 0.04 and 0.07 fF below the value read
-* here, so the offset is good to about 0.1 fF. The ripple takes state B
+* are sA + c, sB + c a and sA + c a^2. With the common-mode preset, the same
+* extrapolation from the three states that follow (32 to 48 us) agreed with
+* this one within 0.007 fF in two mismatch samples at tt. The ripple takes state B
 * against the mean of its two neighbours, which cancels c to 5e-5 of its
 * size and any linear drift.
 let a = 1 - 250.13 / 24871.6

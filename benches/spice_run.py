@@ -178,7 +178,7 @@ NOISE_PHASES = {
     "reset": {"on": ["p1", "pa", "paz", "prst"], "output": "v(inp,inn)", "feedback": False},
     "amplify": {"on": ["p2", "pa", "pamp"], "output": "v(feoutp,feoutn)", "feedback": True},
 }
-SWITCHES = ["p1", "p2", "pa", "pb", "paz", "prst", "pamp"]
+SWITCHES = ["p1", "p2", "pa", "pb", "paz", "prst", "pamp", "ppre"]
 
 
 def noise_deck_text(phase, header, netlist, c_pin="10p"):
@@ -187,7 +187,7 @@ def noise_deck_text(phase, header, netlist, c_pin="10p"):
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'circuits' / 'frontend.spice'}",
              "xfe inp inn exc feoutp feoutn vex vmid ibias p1 p1b p2 p2b pa pab pb pbb"
-             " paz pazb prst prstb pamp pampb pd pdb avdd 0 frontend",
+             " paz pazb prst prstb pamp pampb pd pdb ppre ppreb avdd 0 frontend",
              "vavdd avdd 0 {vdd}", "vvex vex 0 dc {vex} ac 1", "vvmid vmid 0 {vex/2}",
              "iibias avdd ibias 10u", "vpd pd 0 0", "vpdb pdb 0 {vdd}",
              "c1 exc inp 1p", "c2 exc inn 1p", f"cpp inp 0 {c_pin}", f"cpn inn 0 {c_pin}",

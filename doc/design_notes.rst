@@ -775,6 +775,8 @@ AZ at 4 us, and read from 13.97 us on. Two samples of the same chop state
 agree within 5 to 43 uV at tt, ss_cold and ss_hot. At ff_hot the two state-B
 samples of the unequal-parasitic bench differed by 240 to 255 uV (about
 0.08 fF), so state B is not fully settled there, which the row allows.
+Since the common-mode preset (entry on the common-mode preset of the front
+end) they read from 7.97 us on.
 
 Front-end headroom
 ------------------
@@ -884,6 +886,99 @@ as the cut. A clean-clone CI run of 0427b23 (documents only changed since
 f409c2d) printed the same figures and took 310 CPU minutes and 43.7 minutes,
 with each of the six longest benches 5 to 29 % slower. CI stays over the 240
 CPU minutes, and the item stays open in signoff/pending.
+
+Common-mode preset of the front end
+-----------------------------------
+
+The input common mode of the front end started each run about 0.25 V low
+when AZ fell and only halved its distance to the settled level in every
+sample, because the sense capacitors of the common-mode loop (cmfb_sc)
+charged from the supply ramp and the refresh capacitors are of equal size.
+That kept every front-end bench simulating 14 us of start-up (entry on
+bench cost in CI) and the real macro's first valid sample close to the
+tail of that convergence. The front end now presets the loop while az is
+high: two tg_small switches hold the OTA outputs, and through the closed
+autozero switches the input nodes, at VMID, and a third holds the loop's
+sense node at vbcm, the settled state of the loop, as the filter's reset
+already does. The switches sit on the OTA outputs, not on the input nodes,
+and open when AZ falls at the start of a phase 1, while the autozero still
+ties the input nodes to the outputs. The clock generator drives the preset
+lines from az through two inverters (144 MOS instead of 140) and the front
+end gains six MOS.
+
+Input common mode at the end of phase 2 (probe copy of the front-end
+bench, ``signoff sim`` at tt and ff_hot, schematic ota_fc; before: circuits
+of e938744, after: circuits of 0d95025):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample ending at
+     - tt before, V
+     - tt after, V
+     - ff_hot before, V
+     - ff_hot after, V
+   * - 4 us
+     - 1.2604
+     - 1.4966
+     - 1.2333
+     - 1.4920
+   * - 6 us
+     - 1.3803
+     - 1.4976
+     - 1.3657
+     - 1.4920
+   * - 8 us
+     - 1.4397
+     - 1.4983
+     - 1.4314
+     - 1.4944
+   * - 14 us
+     - 1.4916
+     - 1.4989
+     - 1.4887
+     - 1.4966
+   * - 20 us
+     - 1.4981
+     - 1.4990
+     - 1.4959
+     - 1.4968
+
+The preset leaves the input common mode 2 to 5 mV from its settled level
+when AZ falls (the current that the OTA outputs push into the preset
+switches), and the loop halves that in every sample as before: at ff_hot it
+is 2.4 mV off at 8 us, where it was 8 mV off at 14 us before. At ff_hot the
+state-A sample at -250 fF read -0.830266 V at 6 us and -0.830267 V at 14 us;
+before, it read -0.830316 V at 8 us and -0.830274 V at 14 us. So the
+front-end benches now read from 7.97 us on, 6 us earlier, with the input
+common mode closer to its settled level than at the former first read: the
+filter reset, the chop start and the stair steps all moved with the reads
+(frontend, gain, inl, model_frontend, offset, offset_unequal and headroom).
+
+With the reads moved, ``signoff sim`` of each changed bench at tt printed
+the gain at 2.98796 V/pF as before, a change with parasitic of 0.0847 %
+against 0.0850 %, settling within 11.2 uV (59.5 uV at ff_hot against 59.2),
+an INL of 0.00123 % FS against 0.00119 and the model agreement at
+0.0232 % FS as before. The unequal-parasitic offset moved toward zero at
+every corner (tt -0.720 and 0.719 fF against -0.727 and 0.725, ff_hot
+-0.494 and 0.493 against -0.520 and 0.525), which fits reads that the
+common mode no longer pulls. The wake bench, whose sequencer holds AZ for
+six samples, now reads a first-sample error of 0.0000267 % FS at tt against
+0.000213, with READY at 24.703 us as before. The clock rows are unchanged
+to the last digit at tt, since AZ is low in the clock bench.
+
+The offset bench's extrapolation was checked by running a copy of it to
+48 us in two mismatch samples at tt: the filter offset extrapolated from
+the three chop states between 32 and 48 us agreed with the one from 8 to
+24 us within 0.007 fF in both states (0.0163 and 0.0210 fF, -0.0737 and
+-0.0666 fF in state A). Before the preset, two samples run on to 54 us had
+settled 0.04 and 0.07 fF below the early value, so the slower start-up
+mode noted in the entry on the filter OTA offset was the common mode. The
+same copy, with the same netlist and mismatch seed and only the end time of
+the transient changed, read the filter's first sample at -7.8 uV where the
+bench read -27.9 uV, so its filter offset in the first sample was 0.016 fF
+against 0.197 fF, while the front-end offsets agreed within 0.002 fF. The
+cause of that difference was not traced; it is well inside the 4 fF row.
 
 Front-end settling at ff_hot
 ----------------------------

@@ -149,8 +149,11 @@ to N3 concern the zero-point trim and wait for it.
      - The front-end benches read their samples while the input common
        mode still converged from start-up.
      - minor
-     - The benches start from the supply ramp with PDA high, release the
-       autozero at 4 us and read from 13.97 us on.
+     - The benches start from the supply ramp with PDA high and release the
+       autozero at 4 us. Since the common-mode preset of the front end
+       (design notes) the input common mode starts a few mV from its
+       settled level when the autozero is released, and they read from
+       7.97 us on.
      - ``frontend`` bench prints ``sample_drift_uv`` between two samples of
        the same chop state.
    * - W5

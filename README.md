@@ -184,8 +184,8 @@ first converted samples end at 6 us.
 
 | file | chop state | used by |
 |---|---|---|
-| `stair_drive.spice` | alternates every sample from `chop_start`, which the deck sets (14.02 us puts the samples that end at 14 + 4k us in state A and those 2 us later in state B) | frontend, gain, inl, offset_unequal, model_frontend |
-| `frontend_drive.spice` | state A up to the sample that ends at 16 us, then state B for four samples | headroom |
+| `stair_drive.spice` | alternates every sample from `chop_start`, which the deck sets (8.02 us puts the samples that end at 8 + 4k us in state A and those 2 us later in state B) | frontend, gain, inl, offset_unequal, model_frontend |
+| `frontend_drive.spice` | state A up to the sample that ends at 10 us, then state B for four samples | headroom |
 
 The offset and filter_gain benches write the same drive lines into the deck, with chop timing of their own.
 
@@ -193,10 +193,10 @@ The sensor comes from `sensor.spice` (fixed ΔC) or `sensor_stair.spice`,
 whose staircase moves the ΔC in steps of `dstep` each time its control
 voltage rises by one volt. Step it only in phase 1, while the autozero
 holds the input nodes, and read the front-end output 30 ns before a CLK
-rising edge, at the end of phase 2. The input common mode converges by
-about half in every sample from the supply ramp, whatever the autozero
-release, and is still about 8 mV from its settled level at 14 us at
-ff_hot, so read from 13.97 us on (design notes, bench cost in CI). The macro benches (wake, powerdown, active, chain) use
+rising edge, at the end of phase 2. The front end presets its common-mode
+loop while AZ is high, so the input common mode starts 2 to 5 mV from its
+settled level when AZ falls and halves that in every sample; read from
+7.97 us on (design notes, common-mode preset of the front end). The macro benches (wake, powerdown, active, chain) use
 `macro_bench.spice` instead, which drives CLK and PD into the whole macro
 with its sequencer, and each deck sets the CLK cable capacitance
 `clk_cable`.
