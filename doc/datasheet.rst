@@ -162,31 +162,31 @@ capacitance, and "model" means the Python model. The corners are typical
      - schematic with extracted core, ss_hot
    * - INL of the charge the filter holds
      - at most 0.1 % FS
-     - 0.0011 % FS
+     - 0.0010 % FS
      - schematic with extracted core, ff_hot
    * - Input noise, 0 to 200 Hz, 10 pF
      - at most 20 aF rms
-     - 12.24 aF at tt, 13.81 aF
+     - 12.24 aF at tt, 13.80 aF
      - estimate from .noise folded by the model, ss_hot
    * - Residual offset at FEOUT, |mean| + 3 sigma of 16 samples
      - at most 4 fF
-     - 0.0013 fF
+     - 0.0015 fF
      - schematic with extracted core, tt, mismatch
    * - Offset of OUT in each chop state, |mean| + 3 sigma
      - at most 4 fF
-     - 0.62 fF
+     - 0.61 fF
      - schematic with extracted core, tt, mismatch
    * - Ripple of OUT between chop states
      - aim 25 aF
-     - at most 3.97 aF
+     - at most 5.52 aF
      - schematic with extracted core, tt, mismatch
    * - Offset with 2 and 10 pF on the two inputs
      - within ±4 fF
-     - -0.73 fF
+     - -0.72 fF
      - schematic with extracted core, tt
    * - Settling of FEOUT over the last 100 ns, 2 and 10 pF
      - at most 150 µV
-     - 59.2 µV
+     - 59.5 µV
      - schematic with extracted core, ff_hot
    * - READY after PD falls
      - at most 40 µs
@@ -194,8 +194,8 @@ capacitance, and "model" means the Python model. The corners are typical
      - schematic with extracted core, every corner
    * - First sample after READY against its settled value
      - at most 0.1 % FS
-     - 0.0002 % FS
-     - schematic with extracted core, tt
+     - 0.0001 % FS
+     - schematic with extracted core, ss_cold
    * - Power-down current, both supplies, 3.6 V, 85 °C
      - at most 1 µA
      - 0.59 µA
@@ -218,7 +218,7 @@ capacitance, and "model" means the Python model. The corners are typical
      - schematic with extracted core, ss_cold and ss_hot
    * - Model against transistors at five ΔC values
      - at most 0.2 % FS
-     - 0.030 % FS
+     - 0.029 % FS
      - model against schematic with extracted core, ff_hot
    * - Whole chain against a 200 Hz first-order response
      - at most 3 % FS
@@ -226,13 +226,17 @@ capacitance, and "model" means the Python model. The corners are typical
      - schematic with extracted core, ff_hot, step three samples later,
        ``make chain-corners`` outside CI
 
-All rows except the whole chain are from the CI run of commit f409c2d on
-2026-12-24. The whole chain is from ``make chain-corners`` on the circuits
-of commit 70b7abd on the same day: at every corner it met the row with the
-CLK cable at 0.50 and 0.53 pF (tt 0.758, ss_cold 0.554, ss_hot 0.553 and
+All rows except the whole chain are from the CI run of commit 4c441ca on
+2026-12-24, whose front end presets its common-mode loop while AZ is high.
+The whole chain is from ``make chain-corners``: on the circuits of commit
+70b7abd, before the preset, it met the row at every corner with the CLK
+cable at 0.50 and 0.53 pF (tt 0.758, ss_cold 0.554, ss_hot 0.553 and
 ff_hot 1.039 % FS) and with the step three samples later (tt 0.851,
 ss_cold 0.680, ss_hot 0.680 and ff_hot 1.142 % FS), each run taking 126 to
-162 CPU minutes.
+162 CPU minutes; on the circuits of commit 0d95025, with the preset, the
+base deck gave the same figures to the fourth digit (tt 0.7584, ss_cold
+0.5538, ss_hot 0.5532, ff_hot 1.039 % FS), each run taking 127 to 134 CPU
+minutes. The other two variants were not run again on the preset circuits.
 
 Timing
 ------

@@ -665,6 +665,13 @@ One chain run takes 126 to 162 CPU minutes on this machine, so the chain at
 the four corners takes 525 to 630 CPU minutes, more than twice the 240 that
 the whole of CI may take, and the chain stays outside CI.
 
+After the common-mode preset of the front end (entry below), the base deck
+ran again at the four corners on the circuits of 0d95025, four at a time
+with a CI run on the machine for the last 50 minutes: tt 0.7584, ss_cold
+0.5538, ss_hot 0.5532 and ff_hot 1.039 % FS, the same figures as before,
+in 127 to 134 CPU minutes a run at 383 to 409 accepted points per us. The
+preset acts only while AZ is high, six samples before the chain's reads.
+
 Chop edges at the start of phase 1
 ----------------------------------
 
@@ -886,6 +893,19 @@ as the cut. A clean-clone CI run of 0427b23 (documents only changed since
 f409c2d) printed the same figures and took 310 CPU minutes and 43.7 minutes,
 with each of the six longest benches 5 to 29 % slower. CI stays over the 240
 CPU minutes, and the item stays open in signoff/pending.
+
+The common-mode preset of the front end (entry below), a change of the
+circuit, then let the front-end benches read 6 us earlier. The clean-clone
+CI run of 4c441ca, with nothing else running, took 205 CPU minutes (user
+12270 s, system 55 s) and 30.1 minutes on 8 cores, within the 240: the
+offset bench took 3535 s against 5078, gain 1272 against 1978, INL 1207
+against 1691, offset_unequal 742 against 1116, front end 557 against 827
+and the model bench 1230 against 1513 in the run of f409c2d, while the
+benches that did not move stayed within 15 %. With a run-to-run spread of
+up to about 15 % on this machine, the margin to 240 is about 35 CPU
+minutes. An earlier CI run of 0d95025, which shared the machine with the
+four chain runs, took 240 CPU minutes and failed the noise bench, whose
+decks lacked the new preset port; it is not counted.
 
 Common-mode preset of the front end
 -----------------------------------

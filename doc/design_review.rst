@@ -193,7 +193,9 @@ to N3 concern the zero-point trim and wait for it.
        ss_hot and ff_hot (0.55 to 1.04 % FS, design notes, whole chain at
        every corner). ``make chain-corners`` of 0186ca0 (the same circuits
        and benches): ``chain_late`` finished and met the row at the four
-       corners (0.68 to 1.14 % FS). Closed.
+       corners (0.68 to 1.14 % FS). After the common-mode preset of the
+       front end, the base deck met it again at the four corners on the
+       circuits of 0d95025 with the same figures. Closed.
    * - C2
      - The clock path set the time-point rate of the whole macro: the clock
        bench alone took 532 accepted points per us, and each CLK edge passed
@@ -239,6 +241,8 @@ to N3 concern the zero-point trim and wait for it.
        with its row pending, because its measured rate does not fit the
        budget.
      - Side-by-side table in the design notes (clock generator counted in
-       serial transitions); bench times of the CI run of f409c2d in the
-       README (269 CPU minutes on this machine, over the budget and open as
-       ci_cpu_time, with the cuts weighed in the design notes); the chain's rate from ``make chain-corners``.
+       serial transitions); bench times of the CI run of 4c441ca in the
+       README (205 CPU minutes on this machine, within the budget once the
+       common-mode preset let the front-end benches read 6 us earlier; 269
+       in the run of f409c2d before it); the chain's rate from ``make
+       chain-corners``.

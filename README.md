@@ -38,16 +38,14 @@ SystemVerilog sequencer wakes the macro from power-down and raises READY.
 ## Results
 
 Every figure below is from the `signoff run signoff/rancap.toml` that
-`.ci/run` made on a clean clone of commit f409c2d ("End the wake bench at 49
-us, a microsecond after its last read") on 2026-12-24, with the drawn
-ota_fc from its extracted netlist (capacitance only, fingers merged) in
-every bench and every other block from its schematic. "Worst" is the worst
-of the four corners of the locked limits (tt, ss_cold, ss_hot, ff_hot). The
-run ended SIGNOFF OPEN with 31 of 32 rows met (the open one, chain_function,
-is pending because it does not run in CI), and its three planted faults
-were caught. The CI runs of 00b1300 and 1200bf9, with the same circuits and
-the wake bench to 56 us, printed the same figures to the last digit. The whole chain is from `make
-chain-corners`, outside CI (see below).
+`.ci/run` made on a clean clone of commit 4c441ca ("Give the noise decks the
+preset lines") on 2026-12-24, with the drawn ota_fc from its extracted
+netlist (capacitance only, fingers merged) in every bench and every other
+block from its schematic. "Worst" is the worst of the four corners of the
+locked limits (tt, ss_cold, ss_hot, ff_hot). The run ended SIGNOFF OPEN
+with 31 of 32 rows met (the open one, chain_function, is pending because it
+does not run in CI), and its three planted faults were caught. The whole
+chain is from `make chain-corners`, outside CI (see below).
 
 | row | limit | result | where |
 |---|---|---|---|
@@ -55,26 +53,26 @@ chain-corners`, outside CI (see below).
 | front-end gain, every corner | 2.55 to 3.45 V/pF | 2.716 to 3.316 V/pF | the MIM corners move C_A |
 | gain change, 2 to 10 pF | at most 0.5 % | 0.100 % | worst, ff_hot |
 | INL over ±250 fF | at most 0.1 % FS | 0.0028 % FS | worst, ss_hot |
-| INL of the charge the filter holds | at most 0.1 % FS | 0.0011 % FS | worst, ff_hot |
-| settling over the last 100 ns, 2 and 10 pF | at most 150 uV | 59.2 uV | worst, ff_hot |
-| input noise, 0 to 200 Hz | at most 20 aF | 12.24 aF at tt, 13.81 aF | worst, ss_hot; estimate from .noise folded by the model |
-| residual offset, 3 sigma of 16 samples | at most 4 fF | 0.0013 fF | tt, mismatch |
-| offset of OUT in each chop state, 3 sigma of 16 samples | at most 4 fF | 0.62 fF | tt, mismatch |
-| ripple of OUT between chop states (stretch) | at most 25 aF | 3.97 aF | tt, worst of 16 samples |
-| offset with 2 and 10 pF on the pins | within ±4 fF | -0.73 fF | worst, tt |
+| INL of the charge the filter holds | at most 0.1 % FS | 0.0010 % FS | worst, ff_hot |
+| settling over the last 100 ns, 2 and 10 pF | at most 150 uV | 59.5 uV | worst, ff_hot |
+| input noise, 0 to 200 Hz | at most 20 aF | 12.24 aF at tt, 13.80 aF | worst, ss_hot; estimate from .noise folded by the model |
+| residual offset, 3 sigma of 16 samples | at most 4 fF | 0.0015 fF | tt, mismatch |
+| offset of OUT in each chop state, 3 sigma of 16 samples | at most 4 fF | 0.61 fF | tt, mismatch |
+| ripple of OUT between chop states (stretch) | at most 25 aF | 5.52 aF | tt, worst of 16 samples |
+| offset with 2 and 10 pF on the pins | within ±4 fF | -0.72 fF | worst, tt |
 | READY after PD falls | at most 40 µs | 24.7 µs | every corner |
-| first sample after READY | at most 0.1 % FS | 0.0002 % FS | worst, tt |
+| first sample after READY | at most 0.1 % FS | 0.0001 % FS | worst, ss_cold |
 | power-down current, 3.6 V, 85 °C | at most 1 µA | 0.59 µA | worst, ff_hot |
 | active current | at most 280 µA | 210.4 µA | tt, one chop period after READY |
 | OTA gain, phase-2 network, 10 pF | at least 66 dB | 79.2 dB | worst, ff_hot |
 | OTA gain-bandwidth | at least 15 MHz | 27.5 MHz | worst, ss_hot |
 | differential phase margin | at least 60° | 66.2° | worst, ss_cold (VMID buffer) |
 | common-mode phase margin | at least 45° | 67.0° | worst, ss_hot |
-| model against transistors, five ΔC values | at most 0.2 % FS | 0.030 % FS | worst, ff_hot |
+| model against transistors, five ΔC values | at most 0.2 % FS | 0.029 % FS | worst, ff_hot |
 | clock gap, filter early lead, chop edge | at least 5, 5 and 15 ns | 9.30, 9.93 and 27.5 ns | worst, ss_cold, ss_cold and ff_hot |
 | sequencer testbench mismatches, unknown outputs after reset | 0 and 0 | 0 and 0 | RTL and gate netlist |
 | sequencer flow violations, setup and hold slack | 0, at least 0 and 0 ns | 0, 599.5 ns and 0.130 ns | slow and fast corners, 5 % derate |
-| whole chain against a 200 Hz response | at most 3 % FS | 1.142 % FS | worst, ff_hot, step three samples later; every corner in three variants, `make chain-corners` on the circuits of 70b7abd, not in CI (see signoff/pending) |
+| whole chain against a 200 Hz response | at most 3 % FS | 1.142 % FS | worst, ff_hot, step three samples later; every corner in three variants on the circuits of 70b7abd, and the base deck at every corner on those of 0d95025 (1.039 % FS worst), `make chain-corners`, not in CI (see signoff/pending) |
 
 The stretch rows are printed and gate nothing: INL and the filter's held
 charge meet the 0.03 % stretch, and noise misses the 8 aF stretch at every
@@ -210,45 +208,35 @@ Run time of each bench over all its runs, from the run folders of the CI run
 above (`python3 scripts/bench_times.py`, the time from each run's command
 file to its last log line). Every run is one ngspice thread, and signoff ran
 eight at a time on 8 cores, so each figure is close to its CPU time. The
-whole `.ci/run` took 37.9 minutes of wall time and 269 CPU minutes (user and
-system time of the whole job). The machine ran nothing else meanwhile: the
-chain runs of `make chain-corners` that shared it were stopped for the
-length of the CI run and continued afterwards. 269 CPU minutes is over the
-240 that a 2-core CI machine allows, and the item stays open in
-`signoff/pending` (ci_cpu_time), with the cuts that were weighed in the
-design notes (bench cost in CI). The wake bench now ends at 49 us instead
-of 56; the other benches are those of the CI run of 00b1300 (275 CPU
-minutes), where every bench of more than a minute took within 14 % of
-its time here. A later clean-clone run of 0427b23, with the same benches and
-the same figures and nothing else running, took 310 CPU minutes and 43.7
-minutes, each of the six longest benches 5 to 29 % longer than here, so the
-speed of this machine varies by that much from run to run. In the CI run of 00b1300 the benches took 1.0 to 2.3
-times as long on this machine as in the CI run of 1ccec03 (210 CPU minutes
-on another machine): the clock bench, which the present generator made 1.65
-times cheaper on one machine, took the same time, and the stability bench,
-which it does not touch, twice as long.
+whole `.ci/run` took 30.1 minutes of wall time and 205 CPU minutes (user
+12270 s and system 55 s of the whole job), with nothing else running on the
+machine, within the 240 CPU minutes of a 2-core CI machine. The CI run of
+f409c2d, before the common-mode preset let the front-end benches read 6 us
+earlier, took 269 CPU minutes and 37.9 minutes, and a run of 0427b23 310
+and 43.7, so the speed of this machine varies by up to about 15 % from run
+to run (design notes, bench cost in CI).
 
 | bench | runs | time, s | longest run, s |
 |---|---|---|---|
-| offset | 16 (mismatch at tt) | 5078 | 339 |
-| gain | 4 | 1978 | 525 |
-| wake | 4 | 1797 | 489 |
-| inl | 4 | 1691 | 454 |
-| offset_unequal | 4 | 1116 | 287 |
-| active | 1 | 888 | 888 |
-| frontend | 4 | 827 | 215 |
-| powerdown | 4 | 412 | 107 |
-| clock | 4 | 126 | 39 |
-| vref | 4 | 99 | 27 |
-| stability | 4 | 95 | 27 |
-| ota_cm, ota, bias | 4 each | 20, 7 and 4 | 6 |
-| all | 65 | 14140 | |
+| offset | 16 (mismatch at tt) | 3535 | 246 |
+| wake | 4 | 1779 | 472 |
+| gain | 4 | 1272 | 351 |
+| inl | 4 | 1207 | 309 |
+| active | 1 | 819 | 819 |
+| offset_unequal | 4 | 742 | 191 |
+| frontend | 4 | 557 | 145 |
+| powerdown | 4 | 383 | 105 |
+| clock | 4 | 143 | 39 |
+| vref | 4 | 110 | 31 |
+| stability | 4 | 92 | 27 |
+| ota_cm, ota, bias | 4 each | 18, 6 and 6 | 5 |
+| all | 65 | 10669 | |
 
 The noise, model, logic and flow benches are command benches with no run
 folder of this kind and are not in the table. From the times of their
-command logs in the same run, the model bench took 1513 s over its four
+command logs in the same run, the model bench took 1230 s over its four
 corners (one front-end transient each, the same circuit and stimulus as the
-INL bench), the flow 169 s, noise 26 s and logic 5 s.
+INL bench) and noise 23 s.
 
 The chain benches (`make chain`, `make chain-corners`) are not in CI. On the
 circuits of 70b7abd, all three variants finished and met chain_function at
@@ -269,4 +257,20 @@ alone take 525 to 630 CPU minutes:
 
 The chain_late figures are about 0.1 % FS higher at every corner; the cause
 has not been traced (design notes, whole chain at every corner).
+
+After the common-mode preset of the front end, `VARIANTS=chain JOBS=4 make
+chain-corners` ran the base deck at the four corners on the circuits of
+0d95025, four runs side by side, with a CI run sharing the machine for the
+last 50 minutes. Every run finished and met the row, with the figures of
+the base deck above to the last printed digit:
+
+| corner | base deck, % FS | CPU minutes | points per us |
+|---|---|---|---|
+| tt | 0.7584 | 131 | 405 |
+| ss_cold | 0.5538 | 134 | 409 |
+| ss_hot | 0.5532 | 127 | 383 |
+| ff_hot | 1.039 | 134 | 402 |
+
+The chain_cable and chain_late variants were not run again on these
+circuits.
 
