@@ -153,6 +153,8 @@ xpd pdb pd avdd vss cn_inv nwidth=1u pwidth=2u
 * preset of the front end's common mode, high with az
 * Its edges wait on no phase: az falls at the start of a phase 1, and the
 * preset switches may open at any time in that phase.
+* 1 um and 2 um as the other line drivers, for three tg_small gates and
+* about 20 fF of wire on each line.
 xppreb az ppreb avdd vss cn_inv nwidth=1u pwidth=2u
 xppre ppreb ppre avdd vss cn_inv nwidth=1u pwidth=2u
 .ends clk_nonoverlap

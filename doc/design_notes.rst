@@ -904,8 +904,12 @@ and the model bench 1230 against 1513 in the run of f409c2d, while the
 benches that did not move stayed within 15 %. With a run-to-run spread of
 up to about 15 % on this machine, the margin to 240 is about 35 CPU
 minutes. An earlier CI run of 0d95025, which shared the machine with the
-four chain runs, took 240 CPU minutes and failed the noise bench, whose
-decks lacked the new preset port; it is not counted.
+four chain runs, took 240 CPU minutes and failed the noise bench: the
+noise decks, which benches/spice_run.py writes, placed the front end
+without the new preset ports, and ngspice stopped with "Too few parameters
+for subcircuit". The decks now hold the preset lines off in both phases,
+and the noise figures are those of the run before (12.24 aF at tt). That
+run is not counted.
 
 Common-mode preset of the front end
 -----------------------------------
@@ -986,6 +990,13 @@ common mode no longer pulls. The wake bench, whose sequencer holds AZ for
 six samples, now reads a first-sample error of 0.0000267 % FS at tt against
 0.000213, with READY at 24.703 us as before. The clock rows are unchanged
 to the last digit at tt, since AZ is low in the clock bench.
+At the crossings ss_cold_hv and ff_hot_lv (``signoff sim
+benches/crossing.toml`` of the front-end and gain benches, after the CI run
+of 4c441ca) the gain was 2.7194 and 3.3153 V/pF, the change from 2 to
+10 pF 0.0739 and 0.104 %, the settling within 3.3 and 85.2 uV and the drift
+between two samples 1.5 and 4.3 uV, against 2.719 and 3.315 V/pF, 0.0747
+and 0.105 %, 3.6 and 90 uV and 2.3 and 2 uV in the crossing table below.
+The other crossings and benches were not run again.
 
 The offset bench's extrapolation was checked by running a copy of it to
 48 us in two mismatch samples at tt: the filter offset extrapolated from
