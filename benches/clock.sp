@@ -15,11 +15,11 @@ vlrst lrst 0 0
 vpda pda 0 0
 
 * level shifters and phases
-xls1 sclk sclk_h sclk_l dvdd avdd 0 level_shift
-xls2 chop chop_h chop_l dvdd avdd 0 level_shift
-xls3 az az_h az_l dvdd avdd 0 level_shift
-xls4 lrst lrst_h lrst_l dvdd avdd 0 level_shift
-xls5 pda pda_h pda_l dvdd avdd 0 level_shift
+xls1 sclk sclk_h sclk_l xls1_outb dvdd avdd 0 level_shift
+xls2 chop chop_h chop_l xls2_outb dvdd avdd 0 level_shift
+xls3 az az_h az_l xls3_outb dvdd avdd 0 level_shift
+xls4 lrst lrst_h lrst_l xls4_outb dvdd avdd 0 level_shift
+xls5 pda pda_h pda_l xls5_outb dvdd avdd 0 level_shift
 xclk sclk_h sclk_l chop_h az_h lrst_h pda_h p1 p1b p2 p2b
 + pa pab pb pbb pa2 pa2b pb2 pb2b pa2e pa2eb pb2e pb2eb paz pazb prst prstb pamp pampb plr plrb pd pdb ppre ppreb
 + avdd 0 clk_nonoverlap

@@ -6,7 +6,7 @@ Rancap front-end gain change between 2 pF and 10 pF parasitic
 .include benches/lib/supplies.spice
 .include benches/lib/stair_drive.spice
 
-.param dc=-250f dstep=62.5f cpp=10p cpn=10p cexc=10p chop_start=8.02u
+.param dc=-250f dstep=62.5f cpp=10p cpn=10p cexc=10p chop_start=8.02u trim_code=0 trim_sign=0
 .option method=gear reltol=8e-5 rshunt=1e12 klu
 .include benches/lib/frontend_bench.spice
 xsen exc inp inn stair mems_sensor_stair

@@ -6,7 +6,7 @@ Rancap front-end output headroom against the sensor base capacitance
 .include benches/lib/supplies.spice
 .include benches/lib/frontend_drive.spice
 
-.param dc=0 dstep=0 cpp=10p cpn=10p cexc=10p cbase=1p
+.param dc=0 dstep=0 cpp=10p cpn=10p cexc=10p cbase=1p trim_code=0 trim_sign=0
 .option method=gear reltol=1e-4 rshunt=1e12
 .include benches/lib/frontend_bench.spice
 xsen exc inp inn mems_sensor cbase={cbase}

@@ -5,7 +5,7 @@ Rancap front-end and filtered output offset at zero input
 .include benches/lib/sensor.spice
 .include benches/lib/supplies.spice
 
-.param dc=0 dstep=0 cpp=10p cpn=10p cexc=10p
+.param dc=0 dstep=0 cpp=10p cpn=10p cexc=10p trim_code=0 trim_sign=0
 .option method=gear reltol=1e-4 rshunt=1e12 klu
 .include benches/lib/frontend_bench.spice
 xsen exc inp inn mems_sensor

@@ -6,7 +6,7 @@ Rancap front-end offset with unequal pin parasitics
 .include benches/lib/supplies.spice
 .include benches/lib/stair_drive.spice
 
-.param dc=0 dstep=0 cpp=2p cpn=10p cexc=10p chop_start=8.02u
+.param dc=0 dstep=0 cpp=2p cpn=10p cexc=10p chop_start=8.02u trim_code=0 trim_sign=0
 .option method=gear reltol=1e-4 rshunt=1e12 klu
 .include benches/lib/frontend_bench.spice
 xsen exc inp inn mems_sensor

@@ -7,7 +7,7 @@ Rancap power-down current
 .include benches/lib/sensor.spice
 .include benches/lib/supplies.spice
 
-.param dc=250f dstep=0 cpp=10p cpn=10p cexc=10p clk_cable=0.5p
+.param dc=250f dstep=0 cpp=10p cpn=10p cexc=10p clk_cable=0.5p trim_code=0 trim_sign=0
 .option method=gear reltol=1e-4 rshunt=1e12 klu
 .include benches/lib/macro_bench.spice
 xsen exc inp inn mems_sensor

@@ -61,7 +61,9 @@ let vmid_v = v(vmid)
 let vhigh = v(high)
 let iq_ua = (-i(vsup) - i(vexs))*1e6
 let iq_avdd_ua = -i(vsup)*1e6
+let ratio_err = 100 * (v(vmid) / (0.5 * v(vexpin)) - 1)
 echo "vmid_v = $&vmid_v"
+echo "vmid_ratio_err_pct = $&ratio_err"
 echo "iq_ua = $&iq_ua"
 echo "iq_avdd_ua = $&iq_avdd_ua"
 setplot const

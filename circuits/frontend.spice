@@ -1,6 +1,7 @@
 * Rancap front end
 .subckt frontend inp inn exc feoutp feoutn vex vmid ibias
-+ p1 p1b p2 p2b pa pab pb pbb paz pazb prst prstb pamp pampb pd pdb ppre ppreb avdd vss
++ p1 p1b p2 p2b pa pab pb pbb paz pazb prst prstb pamp pampb pd pdb ppre ppreb
++ tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm0b tm1b tm2b tm3b tm4b tm5b tm6b ts tsb avdd vss
 
 * input chopper
 * Wide gates, because the sensor charge crosses them into up to 12 pF within phase 2.
@@ -16,10 +17,16 @@ xchi4 inn xp pb pbb avdd vss tg_wide
 xexc1 vmid exc p1 p1b avdd vss tg_wide
 xexc2 vss exc p2 p2b avdd vss tg_wide
 
-* reference capacitors, bottom plates driven from VMID to VEX
-* 1 pF each cancels the common part of the sensor; the bottom plate takes the substrate parasitic
-xcrp xp rbot cap_cmim w=25.77u l=25.77u
-xcrn xn rbot cap_cmim w=25.77u l=25.77u
+* C_A, C_R and the trim arrays
+* C_R bottom plates are driven from VMID to VEX and take the substrate parasitic.
+xcaps xp xn fbp fbn rbot inp inn tp0 tp1 tp2 tp3 tp4 tp5 tp6 tn0 tn1 tn2 tn3 tn4 tn5 tn6 vss fe_caps
+
+* zero-point trim
+* The selected groups of one array follow the C_R bottom plate (VMID to VEX)
+* and those of the other follow EXC (VMID to VSS), so the differential charge
+* is VEX times the code's capacitance and the common mode cancels.
+xtrim tp0 tp1 tp2 tp3 tp4 tp5 tp6 tn0 tn1 tn2 tn3 tn4 tn5 tn6 rbot exc vmid
++ tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm0b tm1b tm2b tm3b tm4b tm5b tm6b ts tsb avdd vss trim_switch
 
 * bottom-plate switches
 * Small gates give the bottom plates a time constant of about 10 ns, close to
@@ -31,9 +38,7 @@ xrb2 vex rbot p2 p2b avdd vss tg_small
 * charge amplifier
 xota xp xn op on vcmc vbcm ibias pd pdb avdd vss ota_fc
 
-* feedback capacitors, 1 pF for 3.0 V/pF
-xcap xp fbp cap_cmim w=25.77u l=25.77u
-xcan xn fbn cap_cmim w=25.77u l=25.77u
+* feedback switches
 xamp1 on fbp pamp pampb avdd vss tg_small
 xamp2 op fbn pamp pampb avdd vss tg_small
 xrst1 vmid fbp prst prstb avdd vss tg_small

@@ -1,13 +1,23 @@
 * Rancap analog core
 .subckt rancap_core avdd vss dvdd vex ibias exc inp inn feoutp feoutn outp outn
-+ sclk chop az lrst pda
++ sclk chop az lrst pda trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7
 
 * level shifters
-xls1 sclk sclk_h sclk_l dvdd avdd vss level_shift
-xls2 chop chop_h chop_l dvdd avdd vss level_shift
-xls3 az az_h az_l dvdd avdd vss level_shift
-xls4 lrst lrst_h lrst_l dvdd avdd vss level_shift
-xls5 pda pda_h pda_l dvdd avdd vss level_shift
+xls1 sclk sclk_h sclk_l xls1_outb dvdd avdd vss level_shift
+xls2 chop chop_h chop_l xls2_outb dvdd avdd vss level_shift
+xls3 az az_h az_l xls3_outb dvdd avdd vss level_shift
+xls4 lrst lrst_h lrst_l xls4_outb dvdd avdd vss level_shift
+xls5 pda pda_h pda_l xls5_outb dvdd avdd vss level_shift
+
+* trim code, static during a conversion
+xlt0 trim0 tm0 tm0_latch tm0b dvdd avdd vss level_shift
+xlt1 trim1 tm1 tm1_latch tm1b dvdd avdd vss level_shift
+xlt2 trim2 tm2 tm2_latch tm2b dvdd avdd vss level_shift
+xlt3 trim3 tm3 tm3_latch tm3b dvdd avdd vss level_shift
+xlt4 trim4 tm4 tm4_latch tm4b dvdd avdd vss level_shift
+xlt5 trim5 tm5 tm5_latch tm5b dvdd avdd vss level_shift
+xlt6 trim6 tm6 tm6_latch tm6b dvdd avdd vss level_shift
+xlt7 trim7 ts ts_latch tsb dvdd avdd vss level_shift
 
 * phases
 xclk sclk_h sclk_l chop_h az_h lrst_h pda_h p1 p1b p2 p2b
@@ -20,7 +30,8 @@ xref vex vmid ivmid pd pdb avdd vss vref
 
 * signal path
 xfe inp inn exc feoutp feoutn vex vmid ife
-+ p1 p1b p2 p2b pa pab pb pbb paz pazb prst prstb pamp pampb pd pdb ppre ppreb avdd vss frontend
++ p1 p1b p2 p2b pa pab pb pbb paz pazb prst prstb pamp pampb pd pdb ppre ppreb
++ tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm0b tm1b tm2b tm3b tm4b tm5b tm6b ts tsb avdd vss frontend
 xlpf feoutp feoutn outp outn vmid ilpf
 + pa pab pb pbb pa2 pa2b pb2 pb2b pa2e pa2eb pb2e pb2eb p1 p1b p2 p2b plr plrb pd pdb avdd vss lpf
 

@@ -10,7 +10,7 @@
 .include benches/lib/sensor.spice
 .include benches/lib/supplies.spice
 
-.param dc=0 dstep=250f cpp=10p cpn=10p cexc=10p
+.param dc=0 dstep=250f cpp=10p cpn=10p cexc=10p trim_code=0 trim_sign=0
 .option method=gear reltol=8e-5 rshunt=1e12 interp klu
 .include benches/lib/macro_bench.spice
 xsen exc inp inn step mems_sensor_step

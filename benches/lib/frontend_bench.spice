@@ -1,7 +1,3 @@
-* Front end with its neighbours: supplies, sensor, drivers and pin loads
-xsup avdd dvdd vex ibias bench_supplies
-xdut avdd 0 dvdd vex ibias exc inp inn feoutp feoutn outp outn sclk chop az lrst pda rancap_core
-cfp feoutp 0 1p
-cfn feoutn 0 1p
-cop outp 0 5p
-con outn 0 5p
+* Front end with its neighbours and a static trim code
+.include frontend_core.spice
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim_static code={trim_code} sign={trim_sign}
