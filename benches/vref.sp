@@ -50,7 +50,7 @@ xrn1 crn vmid p1 p1b avdd 0 tg_small
 xrn2 crn vexpin p2 p2b avdd 0 tg_small
 
 .option method=gear reltol=1e-4 klu
-.save v(vmid) v(high) i(vsup) i(vexs)
+.save v(vmid) v(high) v(vexpin) i(vsup) i(vexs)
 
 .control
 set num_threads=1

@@ -369,8 +369,11 @@ Layout
 ------
 
 The front-end OTA core ota_fc is drawn on the kit's PCells, 78.4 by
-139.9 µm, with its input pair in common centroid and its sinks, loads and
-cascodes interdigitated with dummies and guard rings.
+139.9 µm. Its input pair is interleaved over two rows (abababa over
+bababab), so each device has four units in one row and three in the other.
+The two centroids coincide along the rows and lie a seventh of the row pitch
+apart across them. The sinks, loads and cascodes are interdigitated with
+dummies, and guard rings surround each region.
 
 .. image:: ota_fc_layout.png
    :width: 40 %

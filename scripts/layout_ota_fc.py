@@ -114,7 +114,10 @@ nmos_rows.append([dummy(N, 6, 1, VSS),
                   unit(N, 6, 1, ["outp", "foldp"], "vbnc"), unit(N, 6, 1, ["outn", "foldn"], "vbnc"),
                   dummy(N, 6, 1, VSS)])
 
-# lay the input pair out in common centroid, in a well of its own on the tail
+# interleave the input pair over two rows, in a well of its own on the tail
+# With seven units a device, each has four units in one row and three in the
+# other, so the two centroids coincide along the rows and lie a seventh of the
+# row pitch apart across them.
 # Its dummies sit on the tail too, the well's own net, so LVS drops them as shorted.
 pair = {"a": unit(P, 10, 0.5, [TAIL, "foldn", TAIL], "inp"), "b": unit(P, 10, 0.5, [TAIL, "foldp", TAIL], "inn")}
 pair_rows = [[dummy(P, 10, 0.5, TAIL)] + [dict(pair[letter]) for letter in pattern] + [dummy(P, 10, 0.5, TAIL)]

@@ -95,8 +95,10 @@ figures of the two machines do not compare.
 ## Drawn core
 
 The front-end OTA ota_fc is drawn on the kit's PCells by
-`scripts/layout_ota_fc.py` (78.4 by 139.9 um): the input pair in common
-centroid, the sinks, loads and cascodes interdigitated with dummies, and guard
+`scripts/layout_ota_fc.py` (78.4 by 139.9 um): the input pair interleaved
+over two rows (abababa over bababab), so that the centroids of its two
+devices coincide along the rows and lie a seventh of the row pitch apart
+across them, the sinks, loads and cascodes interdigitated with dummies, and guard
 rings round each region. `signoff/ota_fc.toml` checks it with the kit's DRC,
 LVS against `cells/ota_fc.spice` and a capacitance-only extraction, and every
 bench of `signoff/rancap.toml` simulates the extracted core. In the CI run
