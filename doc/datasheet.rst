@@ -74,6 +74,14 @@ Pins
      - output
      - DVDD
      - high when front-end samples are valid
+   * - TRIM[7]
+     - input
+     - DVDD
+     - trim sign, 0 subtracts a positive ΔC (INP side raised), 1 a negative one
+   * - TRIM[6:0]
+     - input
+     - DVDD
+     - trim magnitude, one unit a step, 0 to 127 units
 
 Operating conditions
 --------------------
@@ -295,6 +303,93 @@ it sets the gain, and feed IBIAS with 10 µA from a current source that
 works with the pin at 1.67 to 2.02 V, its range over the corners and
 crossings (bias bench). Hold PD high while the supplies ramp.
 Read FEOUT and OUT at the end of phase 2, just before CLK rises.
+
+Zero-point trim
+---------------
+
+The mirror's rest position seldom gives ΔC = 0, and an imbalance at rest
+uses up part of the ±250 fF range. The trim subtracts it before the charge
+amplifier, so it costs neither range nor linearity. Two arrays of 127 unit
+MIM capacitors sit on INP and INN, on the sensor side of the input chopper,
+in binary groups of 1 to 64 units. In phase 2 the selected groups on one pin
+step from VMID to VEX with the C_R bottom plates and the same groups on the
+other pin step from VMID to VSS with EXC. The differential charge is VEX
+times the code's capacitance, which the front end reads as a sensor ΔC of
+that capacitance, and the common-mode charge cancels. The unselected groups
+rest at VMID. With TRIM[7] low the INP array steps up, which subtracts a
+positive ΔC.
+
+The unit is 1.3 µm square, 2.74 fF at typical. The MIM corners move only
+its area term, so the unit is 2.49 fF at the low corner (ff_hot) and 3.00 fF
+at the high one (ss_cold, ss_hot), and 127 units reach 316 to 381 fF. The
+trim equals a sensor ΔC only while VMID is VEX/2, so the VMID row below
+holds that ratio.
+
+TRIM is read through level shifters at all times. Set it in power-down or
+between bursts, because a code change during a conversion moves charge
+onto the inputs and disturbs the samples around it.
+
+Find the code at the mirror's rest position from two reads and a linear
+solve. The trim-search bench (``benches/trim_search.py``) does exactly
+this against a sensor with 181 fF of rest imbalance:
+
+1. Read FEOUT at code 0 (F0) and at code +64 (F64), at the end of phase 2
+   and in the same chop state.
+2. Take the step k = (F0 − F64) / 64 and the code m = round(F0 / k),
+   clamped to ±127, with TRIM[7] set for a negative m.
+3. Read FEOUT once more at m. The residual F(m) / k must stay within half a
+   step.
+
+For the best residual, average the reads of both chop states, because a
+single state carries the front end's offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Result
+     - Run and corner
+   * - Range, input-referred, each sign
+     - at least 250 fF
+     - 316.5 to 381.0 fF
+     - trim bench through the front end, ff_hot and ss_hot
+   * - Largest step between neighbouring codes
+     - at most 4 fF
+     - 3.00 fF
+     - trim_caps bench, ss_cold
+   * - Smallest step (every step of the same sign)
+     - above 0
+     - 2.49 fF
+     - trim_caps bench, ff_hot
+   * - Largest step error under mismatch, 16 samples
+     - at most 0.5 step
+     - 0.134 step
+     - trim_caps bench, tt, mismatch
+   * - Residual after the trim search
+     - at most 0.5 step
+     - 0.37 step
+     - trim_search bench, ss_cold
+   * - Front-end gain change between code 0 and full code
+     - at most 0.1 %
+     - 0.0082 %
+     - trim bench, ss_hot
+   * - Phase-2 input common-mode step at full code
+     - at most 0.5 mV
+     - 0.27 mV
+     - trim bench, tt
+   * - VMID against VEX/2
+     - within ±0.5 %
+     - −0.107 %
+     - vref bench, ff_hot
+
+These figures come from ``signoff sim`` of each bench at each corner on
+commit 7a0cb1b, with the schematic of the capacitor cell fe_caps. At full
+code of either sign, with the sensor shifted by 348 fF so that the net
+input spans ±250 fF, FEOUT stays within 0.837 to 1.885 V at ss_cold and
+1.020 to 2.296 V at ff_hot for a sensor base of 0.9 and 1.1 pF, and the
+output common mode is the same as at code 0 (``headroom_trim`` bench,
+outside CI).
 
 Model plots
 -----------
