@@ -82,9 +82,10 @@ clean:
 # the schematic's count, so the simulations take Magic's netlist with the
 # parallel fingers merged and the shorted dummies dropped.
 .PHONY: layout gds
-layout: gds
+layout: gds gds-fe-caps
 	signoff extract signoff/ota_fc.toml -D merged= ota_fc
 	python3 scripts/merge_fingers.py build/extracted/ota_fc.spice build/layout/ota_fc_merged.spice
+	signoff extract signoff/fe_caps.toml fe_caps
 
 # Give each KLayout run a temp folder of its own and remove it afterwards. The
 # kit's PCell library writes each module it preprocesses to the temp folder
@@ -96,7 +97,16 @@ DRAW_OTA_FC = scratch=$$(mktemp -d "$${TMPDIR:-/tmp}/rancap-klayout.XXXXXX") && 
 gds:
 	$(DRAW_OTA_FC); status=$$?; rm -rf "$$scratch"; exit $$status
 
+# The front-end capacitors, drawn the same way; the script stops if paired centroids differ
+DRAW_FE_CAPS = scratch=$$(mktemp -d "$${TMPDIR:-/tmp}/rancap-klayout.XXXXXX") && \
+	TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/layout_fe_caps.py
+
+.PHONY: gds-fe-caps
+gds-fe-caps:
+	$(DRAW_FE_CAPS); status=$$?; rm -rf "$$scratch"; exit $$status
+
 # The layout picture of the README and the datasheet, drawn by the same script
 .PHONY: layout-picture
 layout-picture:
 	$(DRAW_OTA_FC) -rd image=doc/ota_fc_layout.png; status=$$?; rm -rf "$$scratch"; exit $$status
+	$(DRAW_FE_CAPS) -rd image=doc/fe_caps_layout.png; status=$$?; rm -rf "$$scratch"; exit $$status
