@@ -43,6 +43,25 @@ def response_error_pct(time, frontend_wave, output_wave, step_time):
     return 100 * float(np.max(np.abs(output - ideal))) / FULL_SCALE, frontend, output
 
 
+def recurrence_fit(instants, frontend, output):
+    """Corner, DC gain and first-step delay of y[n+1] = p y[n] + w x[n] over the filter's updates."""
+    steps = np.abs(np.diff(output))
+    updates = np.flatnonzero(steps > 0.2 * steps.max()) + 1
+    if updates.size < 3:
+        raise ValueError("fewer than three filter updates in the record")
+
+    # fit OUT after each update from OUT before it and the front-end sample it took
+    columns = np.column_stack([output[updates - 1], frontend[updates - 1]])
+    (pole, weight), *_ = np.linalg.lstsq(columns, output[updates], rcond=None)
+    if not 0 < pole < 1:
+        raise ValueError(f"fitted pole {pole:.5g} is not a low-pass")
+
+    update_time = float(np.median(np.diff(instants[updates])))
+    cosine = 1 - (1 - pole) ** 2 / (2 * pole)
+    corner = math.acos(cosine) / (2 * math.pi * update_time)
+    return corner, weight / (1 - pole), float(instants[updates[0]] - instants[0])
+
+
 def read_record(path):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 3 or data.shape[0] < 10:
@@ -64,6 +83,12 @@ def main():
     print(f"frontend_final_v = {frontend[-1]:.5g}")
     print(f"output_final_v = {output[-1]:.5g}")
     print(f"response_error_pct_fs = {error:.4g}")
+
+    instants, _ = end_of_phase2_samples(time, frontend_wave, step_time, time[-1])
+    corner, dc_gain, delay = recurrence_fit(instants, frontend, output)
+    print(f"fit_corner_hz = {corner:.5g}")
+    print(f"fit_dc_gain = {dc_gain:.5g}")
+    print(f"first_update_us = {delay * 1e6:.4g}")
 
 
 if __name__ == "__main__":

@@ -63,11 +63,14 @@ end
 * reset and extrapolated. Each chop state dumps Cd/C3 of what remains of the
 * start-up error (250.1 fF over 24.87 pF, perimeter included), so the error
 * shrinks by a = 1 - Cd/C3 from one chop state to the next, and the samples
-* are sA + c, sB + c a and sA + c a^2. With the common-mode preset, the same
-* extrapolation from the three states that follow (32 to 48 us) agreed with
-* this one within 0.007 fF in two mismatch samples at tt. The ripple takes state B
-* against the mean of its two neighbours, which cancels c to 5e-5 of its
-* size and any linear drift.
+* are sA + c, sB + c a and sA + c a^2. The first sample, 1.45 us after the
+* reset, still carries a start-up step of the filter that halves in every
+* sample, and the extrapolation multiplies first - third by 1/(1 - a^2) = 50.
+* In two mismatch samples at tt the same extrapolation from 24 us on came
+* out 0.21 and 0.08 fF lower, so this figure is good to about 0.2 fF. Run
+* to 48 us, the deck gave the same samples to the last digit. The ripple
+* takes state B against the mean of its two neighbours, which cancels c to
+* 5e-5 of its size and any linear drift.
 let a = 1 - 250.13 / 24871.6
 let c = (first - third) / (1 - a * a)
 let state_a = first - c
