@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Rancap model against the transistors."""
 import os
-import re
 import subprocess
 import sys
 from datetime import date
@@ -14,7 +13,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from rancap_model import compare, figures, offset, transfer  # noqa: E402
 from spice_run import (PIN_PARASITIC_F, SENSOR_BASE_F, BenchError, amplifier, capacitors,  # noqa: E402
-                       circuit_sizes, fmt, run_deck, run_noise_phase, spice_number, spiceinit_text)
+                       cell_origin, circuit_sizes, fmt, run_deck, run_noise_phase, spice_number,
+                       spiceinit_text)
 
 FULL_SCALE_V = 0.75
 LEVELS_F = np.array([-250e-15, -125e-15, 0.0, 125e-15, 250e-15])
@@ -35,13 +35,6 @@ HOLD_AFTER_CHOP_S = 1e-6 - 25e-9 - 10e-9
 # kit MIM density in F per um2, and matching of 1 % * um / sqrt(area)
 MIM_DENSITY = 1.5e-15
 MIM_MATCHING = 0.01
-
-
-def core_origin(netlist):
-    """Whether the cells hold the extracted or the schematic ota_fc."""
-    text = Path(netlist).read_text()
-    match = re.search(r"^\*\s*ota_fc,\s*(extracted[^\n]*)$", text, re.MULTILINE)
-    return "extracted" if match else "schematic"
 
 
 # Transistors
@@ -120,9 +113,10 @@ def write_records(folder, target, caps, front_end, temperature, origin):
     target.mkdir(parents=True, exist_ok=True)
     c_feedback = (caps["c_a_p"] + caps["c_a_n"]) / 2
     c_reference = (caps["c_r_p"] + caps["c_r_n"]) / 2
+    c_pin_cell = (caps["c_pin_cell_p"] + caps["c_pin_cell_n"]) / 2
     c_filter = caps["c_filter_1"]
     c_integrate = caps["c_filter_3"]
-    c_fixed = front_end.c_node_other + c_feedback + c_reference + SENSOR_BASE_F
+    c_fixed = front_end.c_node_other + c_pin_cell + c_feedback + c_reference + SENSOR_BASE_F
     filter_variance = noise.filter_ktc_variance(c_filter, c_filter, temperature)
     gain = transfer.gain_v_per_f(front_end)
 
@@ -139,7 +133,7 @@ def write_records(folder, target, caps, front_end, temperature, origin):
 
     # model curve scaled from the 10 pF result
     parasitic = np.linspace(0, 20e-12, 41)
-    resolution = records.resolution_af(parasitic, *reference, front_end.c_node_other, c_feedback,
+    resolution = records.resolution_af(parasitic, *reference, front_end.c_node_other + c_pin_cell, c_feedback,
                                        c_reference, SENSOR_BASE_F, filter_variance, gain,
                                        PIN_PARASITIC_F, F_CHOP * 2, 200.0)
     points = np.array(list(measured))
@@ -206,9 +200,10 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     temperature = float(os.environ["SIGNOFF_TEMP"])
     (folder / ".spiceinit").write_text(spiceinit_text())
-    origin = core_origin(netlist)
+    origin = cell_origin(netlist, "ota_fc")
+    caps_origin = cell_origin(netlist, "fe_caps")
     cpu_times = {}
-    print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, ota_fc {origin}, "
+    print(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, ota_fc {origin}, fe_caps {caps_origin}, "
           f"every other block from its schematic", flush=True)
 
     # capacitors at the corner's MIM density
@@ -226,17 +221,21 @@ def main():
     steps = excitation(folder, params, cpu_times)
 
     # charge injection of the chopper and autozero gates
-    c_node_other = caps["c_sense"] + ota["ota_gate_cap"] + c_wire
+    # The trim arrays hang on the pins, on the far side of the chopper.
+    c_pin_cell = (caps["c_pin_cell_p"] + caps["c_pin_cell_n"]) / 2
+    c_node_cell = (caps["c_node_cell_p"] + caps["c_node_cell_n"]) / 2
+    c_node_other = caps["c_sense"] + ota["ota_gate_cap"] + c_wire + c_node_cell
     c_node = caps["c_a_p"] + caps["c_r_p"] + c_node_other
-    switch_params = {"c_pin_side": fmt(PIN_PARASITIC_F + SENSOR_BASE_F), "c_node_chop": fmt(c_node),
-                     "c_node_az": fmt(c_node + PIN_PARASITIC_F + SENSOR_BASE_F)}
+    c_pin_side = PIN_PARASITIC_F + SENSOR_BASE_F + c_pin_cell
+    switch_params = {"c_pin_side": fmt(c_pin_side), "c_node_chop": fmt(c_node),
+                     "c_node_az": fmt(c_node + c_pin_side)}
     charge = switches(folder, switch_params, cpu_times)
 
     # model of the front end at this corner
     front_end = transfer.FrontEnd(
         c_feedback_p=caps["c_a_p"], c_feedback_n=caps["c_a_n"],
         c_reference_p=caps["c_r_p"], c_reference_n=caps["c_r_n"],
-        c_base=SENSOR_BASE_F, c_pin=PIN_PARASITIC_F, c_node_other=c_node_other,
+        c_base=SENSOR_BASE_F, c_pin=PIN_PARASITIC_F + c_pin_cell, c_node_other=c_node_other,
         v_excitation=steps["exc_step"], v_reference=steps["reference_step"], amplifier=curve,
         c_coupling=coupling)
     model_outputs = {state: np.array([transfer.output(front_end, level, state) for level in LEVELS_F])
@@ -245,10 +244,10 @@ def main():
     # chopper spike against the autozero
     # The whole charge of one opening chopper gate is taken, an upper bound,
     # because the mismatch of the gate pair is not simulated here.
-    beta = caps["c_a_p"] / (c_node + PIN_PARASITIC_F + SENSOR_BASE_F)
+    c_node_az = c_node + c_pin_side
+    beta = caps["c_a_p"] / c_node_az
     c_load = caps["c_filter_1"] + FEOUT_PIN_F + caps["c_a_p"] * (1 - beta)
     transconductance = 2 * np.pi * ota["ota_ugf"] * c_load
-    c_node_az = c_node + PIN_PARASITIC_F + SENSOR_BASE_F
     tau = offset.autozero_time_constant(charge["r_small"], c_node_az, transconductance)
     residue = offset.absorbed_residue(charge["q_chop_node"], tau, HOLD_AFTER_CHOP_S)
     sampled = offset.residual_offset_sampled(residue, F_CHOP, F_SAMPLE)
@@ -269,13 +268,21 @@ def main():
 
     # report, each figure with its origin
     print("figures named _model come from the model, _schematic from block benches of schematic "
-          f"cells and kit devices, _{origin} from benches that hold the {origin} ota_fc")
+          f"cells and kit devices, _{origin} from benches that hold the {origin} ota_fc, "
+          f"_cell from the {caps_origin} fe_caps")
     for index, level in enumerate(LEVELS_F):
         for state in STATES:
             print(f"model: {level * 1e15:+.0f} fF, state {state}: model {model_outputs[state][index]:.6f} V, "
                   f"transistors {measured[state][index]:.6f} V")
-    print(f"c_a_schematic_ff = {fmt((caps['c_a_p'] + caps['c_a_n']) / 2 * 1e15)}")
-    print(f"c_r_schematic_ff = {fmt((caps['c_r_p'] + caps['c_r_n']) / 2 * 1e15)}")
+    trim = np.array([caps["trim_p"], caps["trim_n"]])
+    weight_error = trim / (trim[:, :1] * 2.0 ** np.arange(trim.shape[1])) - 1
+    print(f"c_a_cell_pf = {fmt((caps['c_a_p'] + caps['c_a_n']) / 2 * 1e12)}")
+    print(f"c_r_cell_pf = {fmt((caps['c_r_p'] + caps['c_r_n']) / 2 * 1e12)}")
+    print(f"c_pin_cell_ff = {fmt(c_pin_cell * 1e15)}")
+    print(f"c_node_cell_ff = {fmt(c_node_cell * 1e15)}")
+    print(f"trim_unit_cell_ff = {fmt(trim[:, 0].mean() * 1e15)}")
+    print(f"trim_full_cell_ff = {fmt(trim.sum(axis=1).mean() * 1e15)}")
+    print(f"trim_weight_error_pct = {fmt(np.abs(weight_error).max() * 100)}")
     print(f"c_filter_1_schematic_ff = {fmt(caps['c_filter_1'] * 1e15)}")
     print(f"c_filter_3_schematic_pf = {fmt(caps['c_filter_3'] * 1e12)}")
     print(f"exc_step_schematic_v = {fmt(steps['exc_step'])}")

@@ -29,8 +29,10 @@ cpar exc 0 10p
 cwire exc 0 20f
 
 * reference capacitor bottoms, VMID in phase 1 and VEX in phase 2
-xcrp input rbot cap_cmim w={w_rp} l={l_rp}
-xcrn input rbot cap_cmim w={w_rn} l={l_rn}
+* fe_caps has its input nodes and pins on the input stand-in, so C_A carries no
+* charge, and its trim groups at VMID, where code 0 holds them.
+xcaps input input input input rbot input input vmid vmid vmid vmid vmid vmid vmid
++ vmid vmid vmid vmid vmid vmid vmid 0 fe_caps
 xrb1 vmid rbot p1 p1b avdd 0 tg_small
 xrb2 vex rbot p2 p2b avdd 0 tg_small
 

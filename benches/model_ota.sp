@@ -17,11 +17,11 @@ vtestp gp inp dc 0 ac 0.5
 vtestn gn inn dc 0 ac 0.5 180
 xota gp gn outp outn vcmc vbcm ibias pd pdb avdd 0 ota_fc
 
-* amplification-phase network: C_A, C_R, sensor and pin, filter input and FEOUT pin
-xcap outp inn cap_cmim w={w_an} l={l_an}
-xcan outn inp cap_cmim w={w_ap} l={l_ap}
-xcrp inp vmid cap_cmim w={w_rp} l={l_rp}
-xcrn inn vmid cap_cmim w={w_rn} l={l_rn}
+* amplification-phase network: fe_caps, sensor and pin, filter input and FEOUT pin
+* The closed chopper puts the trim arrays on the input nodes, and code 0 holds
+* every trim group at VMID.
+xcaps inp inn outn outp vmid inp inn vmid vmid vmid vmid vmid vmid vmid
++ vmid vmid vmid vmid vmid vmid vmid 0 fe_caps
 cparp inp 0 {c_pin + c_base}
 cparn inn 0 {c_pin + c_base}
 xc1p outp vmid cap_cmim w={w_c1} l={l_c1}

@@ -22,12 +22,12 @@ vtestn gn inn dc 0 ac 0.5 180
 xota gp gn outp outn vcmc vbcm ibias pd pdb avdd 0 ota_fc
 
 * amplification-phase network
-xcap outp inn cap_cmim w=25.82u l=25.82u
-xcan outn inp cap_cmim w=25.82u l=25.82u
+* The closed chopper puts the trim arrays on the input nodes, and code 0 holds
+* every trim group at VMID.
+xcaps inp inn outn outp vmid inp inn vmid vmid vmid vmid vmid vmid vmid
++ vmid vmid vmid vmid vmid vmid vmid 0 fe_caps
 cparp inp 0 10p
 cparn inn 0 10p
-xcrp inp vmid cap_cmim w=25.82u l=25.82u
-xcrn inn vmid cap_cmim w=25.82u l=25.82u
 xc1p outp vmid cap_cmim w=12.91u l=12.91u
 xc1n outn vmid cap_cmim w=12.91u l=12.91u
 cpinp outp 0 1p

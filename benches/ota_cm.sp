@@ -9,16 +9,18 @@ xota inp inn outp outn vcmc vbcm ibias 0 avdd avdd 0 ota_fc
 * input nodes
 cparp inp 0 {cpar}
 cparn inn 0 {cpar}
-xcrp inp 0 cap_cmim w=25.82u l=25.82u
-xcrn inn 0 cap_cmim w=25.82u l=25.82u
 
 * common-mode charge, 0.1 pF stepped by 1.5 V
 cinjp inject inp 0.1p
 cinjn inject inn 0.1p
 
-* feedback capacitors and their phase switches
-xcap inn platep cap_cmim w=25.82u l=25.82u
-xcan inp platen cap_cmim w=25.82u l=25.82u
+* front-end capacitors, C_R bottoms on ground
+* The closed chopper puts the trim arrays on the input nodes, and code 0 holds
+* every trim group at VMID.
+xcaps inp inn platen platep 0 inp inn vmid vmid vmid vmid vmid vmid vmid
++ vmid vmid vmid vmid vmid vmid vmid 0 fe_caps
+
+* feedback phase switches
 xsap platep outp p2 p2b avdd 0 tg_small
 xsan platen outn p2 p2b avdd 0 tg_small
 xsrp platep vmid p1 p1b avdd 0 tg_small

@@ -85,6 +85,18 @@ def run_deck(template, folder, params, cpu_times):
 # Circuit sizes
 
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+TRIM_BITS = 7
+
+# cells that the decks place by port order
+CELL_PORTS = {
+    "fe_caps": ["xp", "xn", "fbp", "fbn", "rbot", "inp", "inn"]
+    + [f"tp{bit}" for bit in range(TRIM_BITS)] + [f"tn{bit}" for bit in range(TRIM_BITS)] + ["vss"],
+    "cmfb_sc": ["sp", "sn", "vcmc", "vcmref", "vbref", "psense", "psenseb", "pref", "prefb", "avdd", "vss"],
+}
+
+# figures of model_capacitors.sp besides the trim groups
+CAPACITANCE_FIGURES = ["c_a_p", "c_a_n", "c_r_p", "c_r_n", "c_xp", "c_xn", "c_pin_p", "c_pin_n",
+                       "c_sense", "c_filter_1", "c_filter_3_unit"]
 
 
 def spice_number(text):
@@ -95,11 +107,15 @@ def spice_number(text):
     return float(match.group(1)) * SPICE_SCALE.get(match.group(2) or "", 1.0)
 
 
+def joined_lines(text):
+    """Lines of a netlist with continuation lines joined and comments after $ dropped."""
+    return [line.split("$")[0] for line in re.sub(r"\n\s*\+", " ", text).splitlines()]
+
+
 def instance_line(text, subckt, instance, source):
     """The line of one instance inside one subcircuit, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
     inside = False
-    for line in joined.splitlines():
+    for line in joined_lines(text):
         words = line.split()
         if not words:
             continue
@@ -108,8 +124,17 @@ def instance_line(text, subckt, instance, source):
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0].lower() == instance:
-            return line.split("$")[0]
+            return line
     raise BenchError(f"{source}: no instance {instance} in subcircuit {subckt}")
+
+
+def subckt_ports(text, subckt, source):
+    """Port names of one subcircuit, in order and in lower case."""
+    for line in joined_lines(text):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == subckt:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise BenchError(f"{source}: no subcircuit {subckt}; list it in the bench's cells")
 
 
 def capacitor_size(text, subckt, instance, source):
@@ -123,18 +148,31 @@ def capacitor_size(text, subckt, instance, source):
     return sizes["w"], sizes["l"]
 
 
+def cell_origin(netlist, cell):
+    """Whether the cells hold the extracted or the schematic view of one cell."""
+    text = Path(netlist).read_text()
+    match = re.search(rf"^\*\s*{re.escape(cell)},\s*extracted", text, re.MULTILINE | re.IGNORECASE)
+    return "extracted" if match else "schematic"
+
+
 def circuit_sizes(netlist):
-    """Deck parameters for every capacitor that the model takes from the circuits."""
+    """Filter capacitor sizes, the count of C3 units and the input-node wire in F.
+
+    The front-end capacitors and the CMFB sense capacitors come from their
+    cells in the netlist, so only their port lists are checked here.
+    """
+    cells = Path(netlist).read_text()
+    for cell, ports in CELL_PORTS.items():
+        found = subckt_ports(cells, cell, netlist)
+        if found != ports:
+            raise BenchError(f"{netlist}: {cell} has ports {' '.join(found)}, the decks expect {' '.join(ports)}")
+
+    # filter capacitors, which sit in the lpf parent and in no listed cell
     frontend = (ROOT / "circuits" / "frontend.spice").read_text()
     lpf = (ROOT / "circuits" / "lpf.spice").read_text()
-    cells = Path(netlist).read_text()
     params = {}
-    for key, text, subckt, instance in [
-            ("ap", frontend, "frontend", "xcap"), ("an", frontend, "frontend", "xcan"),
-            ("rp", frontend, "frontend", "xcrp"), ("rn", frontend, "frontend", "xcrn"),
-            ("sense", cells, "cmfb_sc", "xcsp"), ("c1", lpf, "lpf_branch", "xc"),
-            ("c3", lpf, "lpf", "xc3p1")]:
-        params[f"w_{key}"], params[f"l_{key}"] = capacitor_size(text, subckt, instance, subckt)
+    for key, subckt, instance in [("c1", "lpf_branch", "xc"), ("c3", "lpf", "xc3p1")]:
+        params[f"w_{key}"], params[f"l_{key}"] = capacitor_size(lpf, subckt, instance, "lpf")
 
     # count the unit capacitors of C3 and read the input-node wire
     c3_units = len(re.findall(r"^xc3p\d+\s", lpf, re.MULTILINE))
@@ -144,13 +182,39 @@ def circuit_sizes(netlist):
 
 # Block simulations
 
+def cell_capacitances(log, c3_units, source="model_capacitors.log"):
+    """Capacitances read by port from the cells and the filter capacitors, in F.
+
+    c_node_cell is what fe_caps adds to an input node beside C_A and C_R (its
+    wiring once drawn), c_pin_cell all it puts on a pin, the trim arrays
+    included, and trim_p and trim_n the seven group weights of each array.
+    """
+    names = CAPACITANCE_FIGURES + [f"c_trim_{side}_{bit}" for side in "pn" for bit in range(TRIM_BITS)]
+    values = figures.read_figures(log, {name: "F" for name in names}, source)
+    negative = [name for name in names if values[name] <= 0]
+    if negative:
+        raise BenchError(f"{source}: {', '.join(negative)} not positive; check the sign of the port currents")
+
+    caps = {name: values[name] for name in ["c_a_p", "c_a_n", "c_r_p", "c_r_n", "c_sense", "c_filter_1"]}
+    caps["c_filter_3"] = c3_units * values["c_filter_3_unit"]
+
+    # split each node and pin total into its parts
+    for side in "pn":
+        total = values[f"c_x{side}"]
+        rest = total - values[f"c_a_{side}"] - values[f"c_r_{side}"]
+        trim = [values[f"c_trim_{side}_{bit}"] for bit in range(TRIM_BITS)]
+        if rest < -1e-3 * total or sum(trim) > (1 + 1e-3) * values[f"c_pin_{side}"]:
+            raise BenchError(f"{source}: the parts of x{side} or in{side} exceed their total")
+        caps[f"c_node_cell_{side}"] = max(rest, 0.0)
+        caps[f"c_pin_cell_{side}"] = values[f"c_pin_{side}"]
+        caps[f"trim_{side}"] = trim
+    return caps
+
+
 def capacitors(folder, params, c3_units, cpu_times):
-    """C_A, C_R, the CMFB sense and the filter capacitors at this corner, in F."""
+    """Front-end cell, CMFB sense and filter capacitances at this corner, in F."""
     log = run_deck("model_capacitors.sp", folder, params, cpu_times)
-    names = ["c_a_p", "c_a_n", "c_r_p", "c_r_n", "c_sense", "c_filter_1", "c_filter_3_unit"]
-    values = figures.read_figures(log, {name: "F" for name in names}, "model_capacitors.log")
-    values["c_filter_3"] = c3_units * values.pop("c_filter_3_unit")
-    return values
+    return cell_capacitances(log, c3_units)
 
 
 def amplifier(folder, params, cpu_times):
@@ -181,23 +245,39 @@ NOISE_PHASES = {
 SWITCHES = ["p1", "p2", "pa", "pb", "paz", "prst", "pamp", "ppre"]
 
 
-def noise_deck_text(phase, header, netlist, c_pin="10p"):
+def trim_sources(code, sign):
+    """DC sources holding the trim lines of the front end at one code, AVDD for a 1."""
+    if not 0 <= code < 2**TRIM_BITS or code != int(code) or sign not in (0, 1):
+        raise ValueError(f"trim code {code} and sign {sign} lie outside 0 to {2**TRIM_BITS - 1} and 0 or 1")
+    lines = []
+    for bit in range(TRIM_BITS):
+        high = (int(code) >> bit) & 1
+        lines.append(f"vtm{bit} tm{bit} 0 {{{'vdd' if high else 0}}}")
+        lines.append(f"vtm{bit}b tm{bit}b 0 {{{0 if high else 'vdd'}}}")
+    lines.append(f"vts ts 0 {{{'vdd' if sign else 0}}}")
+    lines.append(f"vtsb tsb 0 {{{0 if sign else 'vdd'}}}")
+    return lines
+
+
+def noise_deck_text(phase, header, netlist, c_pin="10p", code=0, sign=0):
     setting = NOISE_PHASES[phase]
+    trim_ports = " ".join([f"tm{bit}" for bit in range(TRIM_BITS)] + [f"tm{bit}b" for bit in range(TRIM_BITS)])
     lines = [f"Rancap front-end noise in the {phase} phase",
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'circuits' / 'frontend.spice'}",
              "xfe inp inn exc feoutp feoutn vex vmid ibias p1 p1b p2 p2b pa pab pb pbb"
-             " paz pazb prst prstb pamp pampb pd pdb ppre ppreb avdd 0 frontend",
+             f" paz pazb prst prstb pamp pampb pd pdb ppre ppreb {trim_ports} ts tsb avdd 0 frontend",
              "vavdd avdd 0 {vdd}", "vvex vex 0 dc {vex} ac 1", "vvmid vmid 0 {vex/2}",
              "iibias avdd ibias 10u", "vpd pd 0 0", "vpdb pdb 0 {vdd}",
              "c1 exc inp 1p", "c2 exc inn 1p", f"cpp inp 0 {c_pin}", f"cpn inn 0 {c_pin}",
              "cfp feoutp 0 1.25p", "cfn feoutn 0 1.25p"]
 
-    # hold every switch in its phase state
+    # hold every switch in its phase state and the trim at its code
     for name in SWITCHES:
         high = name in setting["on"]
         lines.append(f"v{name} {name} 0 {{{'vdd' if high else 0}}}")
         lines.append(f"v{name}b {name}b 0 {{{0 if high else 'vdd'}}}")
+    lines += trim_sources(code, sign)
 
     # hold the operating point where the sampled loops keep it
     # The switched-capacitor CMFB leaves its sense node with no DC path, and gmin
@@ -218,14 +298,21 @@ def noise_deck_text(phase, header, netlist, c_pin="10p"):
     return "\n".join(lines) + "\n"
 
 
-def run_noise_phase(phase, folder, header, netlist, c_pin="10p"):
+def run_noise_phase(phase, folder, header, netlist, c_pin="10p", code=0, sign=0, cpu_times=None):
     name = f"noise_{phase}" if c_pin == "10p" else f"noise_{phase}_{c_pin}"
+    if code or sign:
+        name += f"_trim{code}_sign{sign}"
     deck = folder / f"{name}.sp"
-    deck.write_text(noise_deck_text(phase, header, netlist, c_pin))
+    deck.write_text(noise_deck_text(phase, header, netlist, c_pin, code, sign))
     (folder / "spectrum.txt").unlink(missing_ok=True)
-    print(f"running .noise in the {phase} phase with {c_pin} on each pin", flush=True)
+    print(f"running .noise in the {phase} phase with {c_pin} on each pin, trim code {code} sign {sign}",
+          flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             capture_output=True, text=True, timeout=1800)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if cpu_times is not None:
+        cpu_times[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or not (folder / "spectrum.txt").is_file():

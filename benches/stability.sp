@@ -19,12 +19,14 @@ ibrc 0 vcmcota dc 0 ac 0
 * input nodes
 cparp inp 0 {cpar}
 cparn inn 0 {cpar}
-xcrp inp 0 cap_cmim w=25.82u l=25.82u
-xcrn inn 0 cap_cmim w=25.82u l=25.82u
 
-* feedback capacitors and their phase switches
-xcap inn platep cap_cmim w=25.82u l=25.82u
-xcan inp platen cap_cmim w=25.82u l=25.82u
+* front-end capacitors, C_R bottoms on ground
+* The closed chopper puts the trim arrays on the input nodes, and code 0 holds
+* every trim group at VMID.
+xcaps inp inn platen platep 0 inp inn vmid vmid vmid vmid vmid vmid vmid
++ vmid vmid vmid vmid vmid vmid vmid 0 fe_caps
+
+* feedback phase switches
 xsap platep outp p2 p2b avdd 0 tg_small
 xsan platen outn p2 p2b avdd 0 tg_small
 xsrp platep vmid p1 p1b avdd 0 tg_small
@@ -137,12 +139,17 @@ xexc2 exc vmid p2 p2b avdd 0 tg_wide
 vinput input 0 1.5
 csense exc input 2p
 cpar exc 0 {cexc}
-xcrp input crp cap_cmim w=25.77u l=25.77u
-xcrn input crn cap_cmim w=25.77u l=25.77u
-xrp1 crp 0 p1 p1b avdd 0 tg_wide
-xrp2 crp vmid p2 p2b avdd 0 tg_wide
-xrn1 crn 0 p1 p1b avdd 0 tg_wide
-xrn2 crn vmid p2 p2b avdd 0 tg_wide
+
+* fe_caps with its input nodes and pins on the input stand-in
+* C_A then carries no charge, and the trim groups load VMID directly, as code 0
+* holds them there through their switches. Each C_R keeps its own pair of
+* bottom switches on the shared bottom plate.
+xcaps input input input input rbot input input vmid vmid vmid vmid vmid vmid vmid
++ vmid vmid vmid vmid vmid vmid vmid 0 fe_caps
+xrp1 rbot 0 p1 p1b avdd 0 tg_wide
+xrp2 rbot vmid p2 p2b avdd 0 tg_wide
+xrn1 rbot 0 p1 p1b avdd 0 tg_wide
+xrn2 rbot vmid p2 p2b avdd 0 tg_wide
 .ends vmid_loop
 
 vsupply avdd_src 0 {vdd}
