@@ -1240,3 +1240,208 @@ lands in its working point at every crossing.
      - 1.855
      - 0.803
      - 0.8648
+
+Zero-point trim
+---------------
+
+The trim is a pair of capacitor arrays on INP and INN, on the sensor side
+of the input chopper, in the capacitor cell fe_caps together with C_A and
+C_R. Each array holds 127 units of 1.3 µm in binary groups of 1 to 64, each
+unit an instance of its own so that each draws its own mismatch. The
+switches of trim_switch hold every group either at VMID or on a drive node.
+The selected groups of the INP array follow the C_R bottom plate (VMID to
+VEX in phase 2) and the same groups of the INN array follow EXC (VMID to
+VSS), and the sign swaps the two drive nodes. So the differential charge is
+VEX times the code's capacitance and the common mode cancels, as reviews N1
+and N2 require. The eight TRIM lines are level-shifted by level_shift
+cells, whose core node opposite the latch (the new port outb) gives the
+complement of each static line without another inverter.
+
+The unit was chosen with both terms of the kit's MIM model. A square of
+side s gives 1.5 k s² + 0.16 s fF, where k is 0.9, 1.0 and 1.1 at the low,
+typical and high MIM corners and the perimeter term stays put. A range of
+250 fF at the low corner needs s of at least 1.15 µm, and a step of at most
+4 fF at the high corner needs s of at most 1.51 µm. At 1.3 µm the schematic
+unit is 2.49, 2.74 and 3.00 fF and full code 316, 348 and 381 fF. The
+drawn cell adds wiring from each pin's TopMetal1 sheet to the group's
+bottom-plate wiring (entry on the drawn trim arrays).
+
+Simulation cost
+~~~~~~~~~~~~~~~
+
+The trim adds 128 MOS (eight level shifters and 32 tg_small) and 254 MIM
+units to every bench that holds the front end. Side by side on this machine
+at tt, the front-end bench took 82.45 s of user time on the circuits of
+5adca21 and 106.44 s with the trim (commit 6c0f2a0 before it was
+committed), 29 % more. Three copies of the trim deck run at once gave
+94.2 s whole, 85.5 s with the trim switches replaced by 1 ohm to VMID and
+96.9 s with the trim units removed, so the switches cost about 9 % and the
+units nothing that the run-to-run spread shows. The rest was not split up
+by these copies, and it belongs to the eight level shifters. The whole trim deck ran 411 accepted points per µs,
+4.64 iterations per point and 2.93 ms per iteration, 78 s of load time
+over 14 µs.
+
+Each new bench was budgeted in the same product before it landed. The
+trim bench runs 18 µs, about 411 × 4.64 × 2.93 ms × 18 = 100 s at tt, and
+took 100.6 s there (120 to 123 s at ss_cold and ff_hot with two runs at
+once). The trim-search bench runs 10 µs and 8 µs in two transients, and took
+102.6 to 122.7 s a corner. The trim_caps bench is 14 AC analyses of the
+capacitor cell and its switches, under a second a run, including its 16
+mismatch samples. Its fault reruns only that bench. signoff/fe_caps.toml
+took 23 s of user time.
+
+Trim figures
+~~~~~~~~~~~~
+
+``signoff sim`` of each bench at each corner on commit 7a0cb1b, with the
+schematic fe_caps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Range through the front end, each sign, fF
+     - 348.6
+     - 380.7
+     - 381.0
+     - 316.5
+   * - Gain change code 0 to full code, worst sign, %
+     - 0.0029
+     - 0.0026
+     - 0.0082
+     - 0.0030
+   * - Phase-2 input common-mode step, full code, mV
+     - 0.271
+     - 0.203
+     - 0.081
+     - 0.148
+   * - Same at code 0, mV
+     - 0.271
+     - 0.205
+     - 0.076
+     - 0.149
+   * - Trim search code and residual, steps
+     - 66, 0.059
+     - 60, 0.374
+     - 60, 0.331
+     - 73, 0.373
+   * - VMID against VEX/2, %
+     - −0.089
+     - −0.079
+     - −0.100
+     - −0.107
+
+The range through the front end agrees with the sum of the group weights
+of the trim_caps bench within 0.1 %, and the step of the search's probe
+(8.15 to 8.26 mV) is the mean step times the gain. The common-mode step at
+full code equals the one at code 0 within 5 µV, so the balanced arrays leave
+no common-mode charge. At full code of either sign, with the sensor moved
+by 348 fF so that the net input spans ±250 fF, the ``headroom_trim`` bench
+(outside CI) read FEOUT within 0.837 to 1.885 V at ss_cold and 1.020 to
+2.296 V at ff_hot for a sensor base of 0.9 and 1.1 pF, with the output
+common mode at 1.228 to 1.500 V and 1.497 to 1.828 V, as at code 0 in the
+entry on the front-end headroom.
+
+Two benches failed on their first run. The vref bench printed no VMID
+ratio, because v(vexpin) was not among its saved nodes; it is saved now.
+The first trim_caps bench named its sources as ``vt$&group``, which
+ngspice does not expand inside a device name; it loops with foreach and
+``{$group}`` now.
+
+Offset bench and its end time
+-----------------------------
+
+A copy of the offset bench run to 48 µs had read the filter's first sample
+differently from the bench (entry on the common-mode preset). Run again
+(two mismatch samples at tt, committed circuits of 5adca21, ``signoff sim``
+in a separate tree), the deck gave the same 9124 time points up to 24 µs
+and the same figures to the last digit with ``tran 20n 24u`` and
+``tran 20n 48u``: 0.196658 and 0.201317 fF in the two chop states of
+sample 1 and -0.039747 and -0.038193 fF in sample 2. ngspice caps the step
+at tstep whenever tstop/50 is larger, and every transient bench meets that
+by a wide margin, so the benches' step control does not depend on their end
+time. A maximum step of 10 ns moved the figures by at most 0.0005 fF and
+cost 14 % more CPU time, so it was not adopted.
+
+The figure depends on its first read instead. That read comes 1.45 µs
+after the filter reset and still carries a start-up step of the filter
+that halves in every sample, and the extrapolation multiplies the
+difference of the first and third reads by 1/(1 - a²), about 50. The same
+extrapolation from later triples of the 48 µs runs agreed within 0.003 fF
+from 24 µs on and came out 0.21 and 0.08 fF below the bench's figure, so
+the bench's figure of the OUT offset is good to about 0.2 fF, inside the
+4 fF row. Reading at 16 to 32 µs would remove that error for about 20 CPU
+minutes more in CI, which the CI budget does not leave. The earlier copy is
+not in the repository. Its first read of -7.8 µV is the level that OUT
+holds at the end of a state B, so it most likely started one state later.
+
+Whole chain against the 200 Hz reference
+----------------------------------------
+
+``benches/chain_post.py`` holds the chain's OUT against a first-order
+200 Hz response of unity gain that starts at the first read after the
+step and moves at every read. The filter takes only the last FEOUT sample
+of each chop state and dumps it in the first phase 2 of the next one, so it
+updates once per state (125 kHz) and holds OUT for four reads in between, a
+zero-order hold at the chop rate. A step reaches OUT three reads after the
+step at 40.3 µs (the base deck) and four reads after the step at 46.3 µs
+(chain_late), because the chop state toggles at 14 + 8k µs.
+
+The model's filter recurrence (``model/rancap_model/chain_step.py``,
+``python -m rancap_model.chain_step``) gives both figures from the base
+deck's. After the same number of dumps OUT is the same in both decks, but
+their reads lie one read apart on the reference, so chain_late adds one
+read of its slope at the end of the record, A d³⁹⁸ (1 - d) with
+d = exp(-2π · 200 Hz · 2 µs), 0.0925 % of the FEOUT step A. At ss the step
+is smaller, so chain_late's lag of three reads just after the step,
+A (1 - d³) = 0.680 % FS, is larger than its error at the end and sets its
+figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - FEOUT step, V
+     - Expected late minus base, % FS
+     - Measured, % FS
+     - Predicted late, % FS
+     - Measured late, % FS
+   * - tt
+     - 0.747
+     - 0.0919
+     - 0.0921
+     - 0.8503
+     - 0.8505
+   * - ss_cold
+     - 0.680
+     - 0.1270
+     - 0.1266
+     - 0.6808
+     - 0.6804
+   * - ss_hot
+     - 0.679
+     - 0.1268
+     - 0.1266
+     - 0.6800
+     - 0.6798
+   * - ff_hot
+     - 0.829
+     - 0.1020
+     - 0.1030
+     - 1.1410
+     - 1.142
+
+The steps are the front-end gain at 10 pF times 250 fF, at ss_cold from
+the ss_cold_hv crossing (2.719 V/pF), and the measured figures those of
+``make chain-corners`` on the circuits of 70b7abd. The recurrence alone,
+with the drawn capacitors (pole at 201.09 Hz) and the DC gain of the
+filter_gain bench, peaks right after the step (0.4994 % FS for the base
+deck at tt). The transistor chain adds a deficit of OUT that grows to the
+end of the record, which is why its error peaks at the last read. A lower
+corner frequency with the DC gain held does not fit that shape: it puts
+the peak at 486 to 654 µs and predicts differences of 0.136 to 0.151 %
+FS.

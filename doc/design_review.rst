@@ -10,8 +10,13 @@ for them. W1 to W6 come from a review of the waveforms of the first cut at
 the typical corner. C1 to C3 come from a review of the macro at the
 specification's end, which read its netlists and documents, ran it from a
 clean clone and ran the whole chain at three corners. N4 and N5 come from a
-review of the plan's next steps by hand calculation, with no simulation; N1
-to N3 concern the zero-point trim and wait for it.
+review of the plan's next steps by hand calculation, with no simulation, and
+N1 to N3 concern the zero-point trim. L1 to L5 come from a review of the
+lean clock path, which ran the macro from a clean clone and read a wake run
+from its waveforms, and P1, P3 and P4 from a review of the plans for the
+trim, the drawn front end and the self-test by hand calculation. P2 and P5
+and L4 concern the self-test, the drawn switches and the wake, which are
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +251,99 @@ to N3 concern the zero-point trim and wait for it.
        common-mode preset let the front-end benches read 6 us earlier; 269
        in the run of f409c2d before it); the chain's rate from ``make
        chain-corners``.
+   * - N1
+     - A trim array on one pin is worth half its capacitance, so the range
+       falls to ±126 fF.
+     - critical
+     - One array on each pin. The selected groups on one pin follow the
+       C_R bottom plate (VMID to VEX) and those on the other follow EXC
+       (VMID to VSS), and the sign swaps them.
+     - ``trim`` bench: range through the front end 316.5 to 381.0 fF at
+       the four corners against the sensor's own step (design notes, zero-
+       point trim).
+   * - N2
+     - A one-sided trim adds 208 fC of common-mode charge per input at
+       full code and pushes FEOUT below its verified range.
+     - major
+     - The balanced arrays of N1 carry no common-mode charge.
+     - ``trim`` bench: the phase-2 input common-mode step at full code
+       equals the one at code 0 within 5 µV at every corner;
+       ``headroom_trim`` at ss_cold and ff_hot keeps FEOUT within 0.837 to
+       2.296 V at full code of either sign.
+   * - N3
+     - Six magnitude bits of 4 fF miss 250 fF at the low MIM corner.
+     - major
+     - Seven magnitude bits, and a 1.3 µm unit chosen with the area and
+       perimeter terms of the kit's MIM model.
+     - ``trim_caps`` bench on the drawn fe_caps at the four corners, and
+       the ``trim`` bench at ff_hot and ss_cold.
+   * - L1
+     - The offset bench's filter figure seemed to depend on the
+       transient's end time.
+     - minor
+     - The end time changes nothing: ngspice caps the step at tstep in
+       every bench. The figure depends on its first read, 1.45 µs after
+       the filter reset, and is good to about 0.2 fF. No bench was
+       changed, for the CI budget.
+     - The offset deck to 24 and 48 µs at tt, two mismatch samples: the
+       same time points and figures to the last digit (design notes,
+       offset bench and its end time).
+   * - L2
+     - chain_late read about 0.1 % FS more than the base deck, untraced.
+     - minor
+     - Derived from the filter recurrence: the filter updates once per
+       chop state, and the later step puts the last read one read further
+       up the reference.
+     - ``python -m rancap_model.chain_step``: predicted differences 0.092,
+       0.127, 0.127 and 0.102 % FS against 0.092, 0.127, 0.127 and
+       0.103 measured (design notes, whole chain against the 200 Hz
+       reference).
+   * - L3
+     - The same commit took 111 and 205 CPU minutes on two machines.
+     - minor
+     - Each new bench is budgeted in CPU seconds before it lands, and the
+       README's bench table carries the clock bench's CPU time as the
+       machine's speed.
+     - Bench table of the CI run in the README.
+   * - L5
+     - The zero-point trim was not in signoff/pending.
+     - major
+     - It was listed as zero_point_trim while it was built and removed
+       once its rows were met.
+     - CI's print of signoff/pending.
+   * - P1
+     - The trim's simulation cost is paid with a saving already spent.
+     - major
+     - Each trim bench was budgeted before it landed. The group weights,
+       step, range and mismatch come from an AC bench of fe_caps and its
+       switches, the full-code step from one transient per corner, and the
+       search from two transients.
+     - Front-end bench at tt with and without the trim, 82.45 and
+       106.44 s side by side; bench times of the CI run in the README.
+   * - P3
+     - The trim equals a sensor ΔC only while VMID is VEX/2.
+     - major
+     - A row on VMID against VEX/2 at every corner, and a planted fault
+       with one divider leg 6 % long.
+     - ``vref`` bench, row ``vmid_vex_ratio`` (-0.107 % worst, ff_hot);
+       fault ``vref_divider_leg_long`` caught by ``frontend_typical``.
+   * - P4
+     - The command benches and hand-built decks read capacitors by
+       instance name and would not see the drawn cells.
+     - major
+     - The model and noise benches read C_A, C_R, the trim weights and
+       the sense capacitors by port from the cells in the sign-off
+       netlist, and the ota, ota_cm, stability, model_ota and
+       model_excitation decks place fe_caps.
+     - Model and noise at tt and ff_hot with the extracted fe_caps,
+       printing ``c_a_cell_pf`` (1.0054 and 0.9063 pF).
+   * - ota_fc pair
+     - The ota_fc input pair is laid out as abababa over bababab, so its
+       centroids lie a seventh of the row pitch apart across the rows,
+       while the README and datasheet called it common centroid.
+     - minor
+     - Described as drawn: interleaved over two rows, centroids coincident
+       along the rows and a seventh of the row pitch apart across them.
+       The drawing was not changed, because the extracted rows already
+       hold and extraction sees no gradient.
+     - README, datasheet and the comment of ``scripts/layout_ota_fc.py``.

@@ -34,6 +34,8 @@ SystemVerilog sequencer wakes the macro from power-down and raises READY.
 | FEOUTP, FEOUTN | output | 0.82 to 2.33 V | demodulated front-end output, valid at the end of phase 2; the common mode follows the mismatch of C_R and the sensor's base capacitance (design notes, front-end headroom) |
 | OUTP, OUTN | output | VMID ± 0.375 V | filtered output, driven in phase 2 and held on C3 in phase 1, so capacitive load only |
 | READY | output | DVDD | high when front-end samples are valid |
+| TRIM[7] | input | DVDD | trim sign, 0 subtracts a positive ΔC (INP side raised), 1 a negative one |
+| TRIM[6:0] | input | DVDD | trim magnitude, one unit a step, 0 to 127 units |
 
 ## Results
 
@@ -91,6 +93,22 @@ than the one of the earlier CI runs: the former wake bench took 11.93 CPU-s
 per simulated us here and 7.3 in the CI run of 1ccec03, and the stability
 bench, which has no clock path, took 106 s here against 51 s there, so
 figures of the two machines do not compare.
+
+## Zero-point trim
+
+Two arrays of 127 unit MIM capacitors on INP and INN, in binary groups of
+1 to 64 units, subtract the mirror's imbalance at rest before the charge
+amplifier. The selected groups on one pin step from VMID to VEX with the
+C_R bottom plates in phase 2 and those on the other pin from VMID to VSS
+with EXC, so the differential charge is VEX times the code's capacitance
+and the common mode cancels. The trim-search bench (`benches/trim_search.py`)
+finds the code from a read at code 0, a read at code +64 and a linear solve,
+and checks it with one more run; the datasheet gives the procedure. The
+trim's rows are in `signoff/rancap.toml`: the range through the front end
+(`trim` bench), the step, its sign and its error under mismatch from the
+group weights of the drawn fe_caps through the trim switches (`trim_caps`),
+the residual of the search, the gain change and the input common-mode step
+at full code, and VMID against VEX/2 (`vref`).
 
 ## Drawn core
 
