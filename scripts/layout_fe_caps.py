@@ -27,7 +27,6 @@ BIG = 12.86
 TRIM = 1.3
 TRIM_BITS = 7
 RIM = 0.6            # Metal5 plate round the MIM (MIM.c)
-STRIP_OVER = 0.17    # TopMetal1 over a trim MIM, for the 1.64 um of TM1.a
 GRID_STEP = 0.005
 
 # common-centroid array of the big units, row 0 at the bottom
@@ -48,14 +47,19 @@ BIG_TRUNKS = {"fbp": 2.0, "rbot": 4.0, "fbn": 6.0}
 
 # trim arrays, 7 rows of 19 places, the INN array the INP array mirrored below it
 TRIM_ROWS, TRIM_COLS = 7, 19
-TRIM_PITCH_X = 3.3     # leaves 1.64 um of TopMetal1 space between a strip and a dummy
+TRIM_PITCH_X = 3.3
 CHANNEL = 4.7          # plate to plate below each row, for one Metal2 track a group
 TRIM_PITCH_Y = TRIM + 2 * RIM + CHANNEL
+PLATE_GAP = TRIM_PITCH_X - TRIM - 2 * RIM   # round every trim plate, to a plate or the shield
+STRIP_OVER = RIM + PLATE_GAP + 0.1          # TopMetal1 over a trim MIM, across the plate and its gap
+PAD_OVER = 0.17        # TopMetal1 over a dummy MIM, for the 1.64 um of TM1.a
+DUMMY_SPACE = STRIP_OVER + 1.64 + PAD_OVER  # MIM to MIM from a row's end unit to its dummy, for TM1.b
+TOP_SHIELD = 1.0       # Metal5 shield above the top row
 TRACK_PITCH = 0.55
 TRACK_WIDTH = 0.25
 TRUNK_PITCH = 1.2
-AXIS_GAP = 8.0        # keeps the inp and inn sheets 8 um apart
-TRIM_TRUNK_GAP = 8.5  # keeps the trunks out of the fringe of the sheet
+AXIS_GAP = 8.0        # keeps the inp and inn strips apart
+TRIM_TRUNK_GAP = 8.5  # keeps the trunks out of the fringe of the strips
 
 TAP_WIDTH = 1.0
 TIE = 3.05     # MIM edge to the via stack of a dummy's tie
@@ -239,9 +243,9 @@ def trim_y(r):
     return r * TRIM_PITCH_Y + CHANNEL + RIM
 
 
-# group 0 nearest the row, for the shortest stub
+# group 6 nearest the row, for the shortest stubs on the most units
 def track_y(r, group):
-    return r * TRIM_PITCH_Y + 0.6 + (TRIM_BITS - 1 - group) * TRACK_PITCH
+    return r * TRIM_PITCH_Y + 0.5 + group * TRACK_PITCH
 
 
 def distance(place):
@@ -258,28 +262,26 @@ for index, (r, c) in enumerate(pairs):
     group = TRIM_BITS - 1 - ((number & -number).bit_length() - 1)
     group_of[(r, c)] = group_of[(TRIM_ROWS - 1 - r, TRIM_COLS - 1 - c)] = group
 
-# inp covers each array as one TopMetal1 sheet, so a group's track sees it
-# through area alone, about 2 aF/um on Metal2, where Magic counts about
-# 20 aF/um of fringe from a strip edge alongside. Each unit gains the same
-# share under the sheet, which keeps the groups binary.
+# Each row of a trim array has one inp strip on TopMetal1. Magic counts the
+# fringe from a plate edge up to the strip only as far as the next Metal5
+# edge, so every trim plate has Metal5 PLATE_GAP away on all four sides and
+# its strip covers that gap. The Metal5 is a neighbour's plate, a dummy block
+# or the vss shield over the channel. Every unit then gains the same wiring,
+# which keeps the groups binary.
 rows = [[c for c in range(TRIM_COLS) if (r, c) in group_of] for r in range(TRIM_ROWS)]
 sheet_right = max(trim_x(row[-1]) for row in rows) + TRIM + STRIP_OVER
 trim_trunk_x = [sheet_right + TRIM_TRUNK_GAP + 0.3 + group * TRUNK_PITCH for group in range(TRIM_BITS)]
-trim_top = TRIM_ROWS * TRIM_PITCH_Y
+trim_top = trim_y(TRIM_ROWS - 1) + TRIM + RIM + PLATE_GAP + TOP_SHIELD
+frame = (trim_x(0) - DUMMY_SPACE - TRIM - RIM, trim_x(TRIM_COLS - 1) + TRIM + DUMMY_SPACE + TRIM + RIM)
+shield_right = trim_trunk_x[0] - 1.0
 trim_centres = {group: [] for group in range(TRIM_BITS)}
 for r, row in enumerate(rows):
     y = trim_y(r)
     box("topmetal1", trim_x(row[0]) - STRIP_OVER, y - STRIP_OVER, trim_x(row[-1]) + TRIM + STRIP_OVER,
         y + TRIM + STRIP_OVER, trim)
-    # the channel below the row, as wide as the narrower of its two rows
-    below = rows[r - 1] if r else row
-    box("topmetal1", trim_x(max(row[0], below[0])) - STRIP_OVER, trim_y(r - 1) + TRIM + STRIP_OVER if r else 0.3,
-        trim_x(min(row[-1], below[-1])) + TRIM + STRIP_OVER, y - STRIP_OVER, trim)
     spans = {}
-    for c in range(-1, TRIM_COLS + 1):
+    for c in row:
         mim = place(trim, trim_cell, trim_x(c), y)
-        if (r, c) not in group_of:
-            continue
         group = group_of[(r, c)]
         trim_centres[group].append(mim.center())
         # via stack under the plate's rim, Metal3 stub down to the group's Metal2 track
@@ -294,22 +296,53 @@ for r, row in enumerate(rows):
         track = track_y(r, group)
         box("metal2", min(xs) - 0.3, track - TRACK_WIDTH / 2, trim_trunk_x[group] + 0.3, track + TRACK_WIDTH / 2, trim)
         square("via2", trim_trunk_x[group], track, 0.095, trim)
-    # dummies at each end share their plates and tie at the outer one
-    for first, last, direction in ((-1, row[0] - 1, (-1, 0)), (row[-1] + 1, TRIM_COLS, (1, 0))):
-        box("metal5", trim_x(first) - RIM, y - RIM, trim_x(last) + TRIM + RIM, y + TRIM + RIM, trim)
-        box("topmetal1", trim_x(first) - STRIP_OVER, y - STRIP_OVER, trim_x(last) + TRIM + STRIP_OVER,
-            y + TRIM + STRIP_OVER, trim)
-        end = first if direction[0] < 0 else last
-        tie(db.DBox(trim_x(end), y, trim_x(end) + TRIM, y + TRIM), direction, trim)
+
+    # shield the channel below the row
+    box("metal5", frame[0], r * TRIM_PITCH_Y + PLATE_GAP, shield_right, y - RIM - PLATE_GAP, trim)
+    for x in (frame[0] + 0.5, frame[0] + 1.5):
+        square("via4", x, r * TRIM_PITCH_Y + CHANNEL / 2, 0.095, trim)
+
+    # place the dummies at each end clear of the strip's TopMetal1 space
+    # Their Metal5 reaches to PLATE_GAP from the end unit, as a neighbour's plate would.
+    left_dummies = [trim_x(c) - DUMMY_SPACE - TRIM for c in range(row[0] + 1)]
+    right_dummies = [trim_x(c) + TRIM + DUMMY_SPACE for c in range(row[-1], TRIM_COLS)]
+    blocks = {-1: (frame[0], trim_x(row[0]) - RIM - PLATE_GAP), 1: (trim_x(row[-1]) + TRIM + RIM + PLATE_GAP, frame[1])}
+    for side, dummies in ((-1, left_dummies), (1, right_dummies)):
+        for x in dummies:
+            place(trim, trim_cell, x, y)
+        box("metal5", blocks[side][0], y - RIM, blocks[side][1], y + TRIM + RIM, trim)
+        box("topmetal1", min(dummies) - PAD_OVER, y - PAD_OVER, max(dummies) + TRIM + PAD_OVER,
+            y + TRIM + PAD_OVER, trim)
+        outer = min(dummies) if side < 0 else max(dummies)
+        tie(db.DBox(outer, y, outer + TRIM, y + TRIM), (side, 0), trim)
+
+# shield the top row as the others, and join the shields at the dummy columns
+top_row = trim_y(TRIM_ROWS - 1) + TRIM + RIM
+box("metal5", frame[0], top_row + PLATE_GAP, shield_right, trim_top, trim)
+for x in (frame[0] + 0.5, frame[0] + 1.5):
+    square("via4", x, (top_row + PLATE_GAP + trim_top) / 2, 0.095, trim)
+for edge in (frame[0], frame[1] - TRIM - 2 * RIM):
+    box("metal5", edge, PLATE_GAP, edge + TRIM + 2 * RIM, trim_top, trim)
+
+# lay a vss plane on Metal4 under the array, round the plates and 0.21 um clear of the via stacks
+# The tracks and stubs below it would otherwise see the strips over the gaps between plates.
+plane = db.Region(db.DBox(frame[0], 0, shield_right, trim_top).to_itype(layout.dbu))
+for points in trim_centres.values():
+    for point in points:
+        bottom = point.y - TRIM / 2
+        plate = db.DBox(point.x - TRIM / 2 - RIM, bottom - RIM, point.x + TRIM / 2 + RIM, bottom + TRIM + RIM)
+        stack = db.DBox(point.x - 0.46, bottom - 0.76, point.x + 0.46, bottom + 0.16)
+        plane -= db.Region(plate.to_itype(layout.dbu)) + db.Region(stack.to_itype(layout.dbu))
+trim.shapes(layer["metal4"]).insert(plane)
 for x in trim_trunk_x:
     box("metal3", x - 0.3, 0.3, x + 0.3, trim_top, trim)
-# inp leaves the sheet over the centre column
+# inp joins the strips and leaves over the centre column
 spine = (trim_x(centre[1]) + TRIM / 2 - 1.0, trim_x(centre[1]) + TRIM / 2 + 1.0)
-box("topmetal1", spine[0], trim_y(TRIM_ROWS - 1), spine[1], trim_top, trim)
+box("topmetal1", spine[0], trim_y(0) - STRIP_OVER, spine[1], trim_top, trim)
 
 # place INP above the axis and INN mirrored below it
 axis = (rows_y[0] + rows_y[5] + BIG) / 2
-trim_dx = cols_x[5] + BIG + 2 * TIE + TAP_WIDTH + trim_x(1)
+trim_dx = cols_x[5] + BIG + 2 * TIE + TAP_WIDTH - frame[0] - RIM
 placements = {"p": db.DTrans(db.DVector(grid(trim_dx), grid(axis + AXIS_GAP / 2))),
               "n": db.DTrans(db.DTrans.M0, db.DVector(grid(trim_dx), grid(axis - AXIS_GAP / 2)))}
 for side, trans in placements.items():
@@ -327,7 +360,7 @@ for side, trans in placements.items():
 # substrate ring on vss, with bars under the ties between the arrays and right of the trim
 print("drawing the substrate ring")
 ring_left = cols_x[0] - TIE
-bars = [cols_x[5] + BIG + TIE + TAP_WIDTH / 2, trim_dx + trim_x(TRIM_COLS) + TRIM + TIE]
+bars = [cols_x[5] + BIG + TIE + TAP_WIDTH / 2, trim_dx + frame[1] - RIM + TIE]
 ring_right = trim_dx + trim_trunk_x[-1] + 1.5
 half = TAP_WIDTH / 2
 tap(ring_left - half, ring_bottom - half, ring_right + half, ring_bottom + half)
