@@ -4,8 +4,9 @@
 
 * sign, which array steps up and which steps down
 * Small gates: the code is static, and the largest load is all 127 units of an
-* array (350 fF at the high MIM corner), so each path settles within 5 ns on top
-* of the 10 ns of the C_R bottom plate and the 9 ns of EXC.
+* array with their bottom-plate wiring (about 0.7 pF in the drawn cell at the
+* high MIM corner), so each path settles within 10 ns on top of the 10 ns of
+* the C_R bottom plate and the 9 ns of EXC, against a 960 ns phase 2.
 xsp1 dhi dp tsb ts avdd vss tg_small
 xsp2 dlo dp ts tsb avdd vss tg_small
 xsn1 dlo dn tsb ts avdd vss tg_small

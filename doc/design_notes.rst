@@ -1263,8 +1263,8 @@ typical and high MIM corners and the perimeter term stays put. A range of
 250 fF at the low corner needs s of at least 1.15 µm, and a step of at most
 4 fF at the high corner needs s of at most 1.51 µm. At 1.3 µm the schematic
 unit is 2.49, 2.74 and 3.00 fF and full code 316, 348 and 381 fF. The
-drawn cell adds wiring from each pin's TopMetal1 sheet to the group's
-bottom-plate wiring (entry on the drawn trim arrays).
+drawn cell adds 0.336 fF of wiring to every unit (entry on the drawn
+front-end capacitors).
 
 Simulation cost
 ~~~~~~~~~~~~~~~
@@ -1445,3 +1445,71 @@ end of the record, which is why its error peaks at the last read. A lower
 corner frequency with the DC gain held does not fit that shape: it puts
 the peak at 486 to 654 µs and predicts differences of 0.136 to 0.151 %
 FS.
+
+Drawn front-end capacitors
+--------------------------
+
+``scripts/layout_fe_caps.py`` draws fe_caps on the kit's MIM PCells,
+194.8 by 130.8 µm. The 16 units of C_A and C_R (12.86 µm) form a 4 by 4
+Latin square, each of Ap, An, Rp and Rn once in every row and column, in a
+ring of 20 dummies. The trim arrays sit beside it in 7 by 19 places each,
+the INN array the mirror of the INP array, group 0 at the centre and every
+other group in pairs through the centre, with dummies at the row ends. The
+script computes the centroid of Ap against An, Rp against Rn, C_A against
+C_R, each INP group against its INN group and each group against its
+array's centre, and stops if any pair differs by more than 5 nm. Every
+dummy has both plates on vss, which LVS drops as shorted. signoff/fe_caps.toml
+holds the cell to the kit's DRC, LVS and a capacitance-only extraction, and
+to one row that its wiring can move: the coupling from each input plate to
+the other side's feedback plate, at most 100 aF, because 1.7 fF of it would
+move the model row by 0.2 % FS.
+
+Two drawings failed before this one. The first had 0.59 and 0.49 fF of
+that coupling, because Magic counts the fringe from a TopMetal1 edge onto
+lower metal out to 8 µm, and a Metal5 shield between them took off only
+about 30 %. The rows were moved 8.5 µm apart, the bottom-plate tracks run
+under the unit rows, each feedback track leaves toward its own pair's side
+and the trunks sit under the dummy columns. The remaining 62.6 aF comes
+from the xp and xn trunks in the middle channel.
+
+The second drawing put each trim array under one TopMetal1 sheet, and the
+trim was no longer binary. Every group's Metal2 track saw the sheet, and
+end and top-row units saw less fringe than inner ones, so the groups gained
+0.636, 0.659, 0.653, 0.540, 0.556, 0.518 and 0.524 fF of wiring per unit.
+At the major carry (code 63 to 64) the step fell to 1.5 fF against a mean
+step of 3.3 fF, and the step error of the trim_caps bench reached 0.46 to
+0.57 step under mismatch at tt against the 0.5 step of its row. In the
+present drawing each row has its own TopMetal1 strip over its plates,
+every plate has Metal5 at 0.8 µm on every side (its neighbour, a vss
+shield over each channel or a dummy block at the row ends), and a vss
+Metal4 plane under the array hides the tracks and stubs from the strips.
+Every group now gains 0.3351 to 0.3363 fF per unit, and the step error is
+0.0032 to 0.0041 step without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trim_caps on the extracted cell
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Range, fF
+     - 390.95
+     - 423.06
+     - 358.82
+   * - Largest and smallest step, fF
+     - 3.090, 3.070
+     - 3.342, 3.323
+     - 2.837, 2.817
+   * - Step error, steps
+     - 0.0037
+     - 0.0032
+     - 0.0041
+
+These are ``signoff sim`` runs of the drawing of commit b4620ba. With 16
+mismatch samples the step error runs from 0.033 to 0.112 step at
+tt. The extracted cell holds 1545 fF of wiring. It adds 94 fF from each
+pin to vss and 261 fF from each array's bottom plates to vss, which the
+drive nodes carry, and it raises C_A and C_R by about 0.5 % over the
+schematic, so the front-end gain at tt falls from 2.987 to about
+2.973 V/pF (model bench, tt).
