@@ -443,6 +443,51 @@ OUT follows FEOUT one update (8 µs) later.
 .. image:: model_filter.png
    :width: 60 %
 
+The whole chain's records give the filter's response on transistors at each
+corner. ``benches/chain_post.py`` fits the recurrence y[n+1] = p y[n] + w x[n]
+to OUT at every filter update of the record, and turns p into a corner
+frequency and w / (1 - p) into a DC gain. The figures below come from
+``VARIANTS=chain make chain-corners`` on the circuits of commit 6c0f2a0
+(trim at code 0, the capacitor cell from its schematic), with a 250 fF step
+at 40.3 µs and 800 µs of record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fitted corner frequency
+     - Fitted DC gain
+     - Error against 200 Hz, % FS
+   * - tt
+     - 202.6 Hz
+     - 0.9916
+     - 0.758
+   * - ss_cold
+     - 202.3 Hz
+     - 0.9930
+     - 0.554
+   * - ss_hot
+     - 202.2 Hz
+     - 0.9933
+     - 0.554
+   * - ff_hot
+     - 203.1 Hz
+     - 0.9897
+     - 1.037
+
+The drawn capacitors put the recurrence's pole at 201.1 Hz. Besides the
+pole, three things shape the response. The filter updates once per chop
+state (125 kHz) and holds OUT for four samples in between, so OUT follows
+the 200 Hz reference as a staircase. A step reaches OUT three or four
+samples after FEOUT, depending on where it falls in its chop state (6 µs
+after the step in these runs). OUT also ends 0.7 to 1 % below FEOUT, which
+the fit reads as a DC gain below one. A faster pole with a lower gain fits
+the records about as well as the drawn pole with a gain deficit, so the two
+fitted figures are not separable to better than a few tenths of a percent.
+The ``filter_gain`` bench, which holds the damping at its drawn ratio,
+gives 0.9985 to 0.9998. The error against the ideal 200 Hz response is
+largest at the end of each record, where that deficit has built up.
+
 The spectrum of FEOUT and OUT for a mirror tilting by 200 fF at 37 Hz
 carries the sampled noise and one sigma of two steps between the chop
 states. The mismatch of the C_R pair steps FEOUT by 1.64 mV, and the
@@ -472,6 +517,19 @@ dummies, and guard rings surround each region.
 
 .. image:: ota_fc_layout.png
    :width: 40 %
+
+The front-end capacitor cell fe_caps is drawn on the kit's MIM PCells,
+194.8 by 130.8 µm. C_A and C_R are four 250 fF units each in a 4 by 4
+common-centroid array (each capacitor once in every row and column) inside
+a ring of dummies. The two trim arrays sit beside it, mirrored, with their
+groups placed in pairs through each array's centre, and every unit has the
+same metal round it, so that every group gains the same wiring per unit.
+The layout script stops if the centroids of any paired groups differ by
+more than 5 nm. The extracted coupling from an input plate to the other
+side's feedback plate is 62.6 aF (at most 100 aF, ``signoff/fe_caps.toml``).
+
+.. image:: fe_caps_layout.png
+   :width: 60 %
 
 Limitations
 -----------

@@ -1346,6 +1346,17 @@ by 348 fF so that the net input spans ±250 fF, the ``headroom_trim`` bench
 common mode at 1.228 to 1.500 V and 1.497 to 1.828 V, as at code 0 in the
 entry on the front-end headroom.
 
+The trim's planted fault wires group 6 of the INN array to the INP drive
+node, a slip in the trim switches that cancels the largest group. It is
+aimed at the monotonic row of the trim_caps bench, an AC bench of seconds,
+and a copy with the fault read a step of -156.9 fF at code 64 at ff_hot.
+The planted model fault of the feedback capacitors patched the C_A lines
+that moved into fe_caps, whose layout the benches now simulate, so it was
+replaced by a VMID divider leg drawn 6 % long (review P3). That moves the
+excitation step that the model measures and the transistor gain alike, and
+a copy with it read 2.888 V/pF in the front-end bench at tt, below the
+2.94 V/pF of the typical row.
+
 Two benches failed on their first run. The vref bench printed no VMID
 ratio, because v(vexpin) was not among its saved nodes; it is saved now.
 The first trim_caps bench named its sources as ``vt$&group``, which

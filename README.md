@@ -110,7 +110,7 @@ group weights of the drawn fe_caps through the trim switches (`trim_caps`),
 the residual of the search, the gain change and the input common-mode step
 at full code, and VMID against VEX/2 (`vref`).
 
-## Drawn core
+## Drawn cells
 
 The front-end OTA ota_fc is drawn on the kit's PCells by
 `scripts/layout_ota_fc.py` (78.4 by 139.9 um): the input pair interleaved
@@ -127,6 +127,23 @@ drawn by the same script (`make layout-picture`, with a temp folder of its
 own as `make layout` has).
 
 ![ota_fc layout](doc/ota_fc_layout.png)
+
+The front-end capacitors C_A and C_R and the two trim arrays are one cell,
+fe_caps, drawn by `scripts/layout_fe_caps.py` (194.8 by 130.8 um) from the
+netlist that `scripts/fe_caps_netlist.py` writes (one instance a unit). C_A
+and C_R are four 250 fF units each in a 4 by 4 common-centroid array with a
+ring of dummies, and the trim units sit in mirrored arrays beside it with
+the same metal round every unit, so that each group gains the same wiring
+per unit. The script stops if the centroids of paired groups differ by more
+than 5 nm. `signoff/fe_caps.toml` holds it to the kit's DRC, LVS and a
+capacitance-only extraction, and to the coupling from each input plate to
+the other side's feedback plate (at most 100 aF). In the CI run above it
+ended SIGNOFF PASS, with 62.6 aF of that coupling at every corner and its
+planted layout fault (a feedback track on the wrong side, which shorts fbp
+to fbn) caught by LVS. Every bench of `signoff/rancap.toml`, and the model
+and noise benches by port, simulate its extracted netlist.
+
+![fe_caps layout](doc/fe_caps_layout.png)
 
 ## Sequencer sign-off
 
@@ -162,7 +179,7 @@ SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh machine:
 |---|---|
 | `make typical` | builds the sequencer and its gate netlist, then runs every bench of the whole macro at the typical corner and prints its figures |
 | `make test` | builds the same, installs pytest in `build/venv` and runs the tests of the model and the measurement scripts |
-| `make layout` | draws the front-end core ota_fc on the kit's PCells into `build/layout/ota_fc.gds`, extracts it with `signoff extract` and merges its parallel fingers into `build/layout/ota_fc_merged.spice`, the netlist every bench simulates |
+| `make layout` | draws the front-end core ota_fc and the capacitor cell fe_caps on the kit's PCells into `build/layout/`, extracts both with `signoff extract` and merges the parallel fingers of ota_fc into `build/layout/ota_fc_merged.spice`, the netlists every bench simulates |
 | `make plots` | installs matplotlib in `build/venv` and writes the model's records (resolution against parasitic, filter response, mirror spectrum) to `build/plots/tt`, outside CI; the datasheet shows copies |
 | `make logic` | runs the sequencer's self-checking testbench and reset test in Icarus, on the RTL and on its gate netlist |
 | `make flow` | takes the sequencer through the stock OpenROAD flow to a routed block, runs the kit's DRC and antenna rules on it and times it at the slow and fast corners |
@@ -170,11 +187,12 @@ SIGNOFF PASS is signed off. Two commands do all the set-up on a fresh machine:
 | `make chain-corners` | runs the chain in its three variants (`chain`, `chain_cable` with a heavier CLK cable, `chain_late` with the step three samples later) at the four corners side by side, and prints each run's figure, CPU time and point rate, outside CI |
 | `make crossing` | runs each block's shortest bench at the four crossing corners of `benches/crossing.toml`, outside CI |
 
-`make signoff` draws the core and runs `signoff run signoff/rancap.toml`,
+`make signoff` draws the cells and runs `signoff run signoff/rancap.toml`,
 every bench at every corner of the locked limits. `.ci/run` also runs
-`signoff/ota_fc.toml`, the DRC, LVS and extraction of the drawn core with its
-own gain row and planted layout fault. The headroom runs of the design notes
-are `signoff sim benches/long.toml headroom --corner ss_cold`. While
+`signoff/ota_fc.toml` and `signoff/fe_caps.toml`, the DRC, LVS and
+extraction of each drawn cell with its own row and planted layout fault.
+The headroom runs of the design notes are `signoff sim benches/long.toml
+headroom --corner ss_cold`, and those at full trim code `headroom_trim`. While
 you work on one block, run one bench at one corner, for example
 `signoff sim signoff/rancap.toml frontend --corner tt`.
 
@@ -185,7 +203,7 @@ you work on one block, run one bench at one corner, for example
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, one per bench of the sign-off configuration, and their scripts |
 | `model/` | the Python model |
-| `scripts/` | synthesis of the sequencer, its conversion to a SPICE netlist, its OpenROAD flow, the layout of ota_fc and the finger merge |
+| `scripts/` | synthesis of the sequencer, its conversion to a SPICE netlist, its OpenROAD flow, the layouts of ota_fc and fe_caps, the fe_caps netlist and the finger merge |
 | `flow/` | the sequencer's flow settings and timing constraints |
 | `tests/` | pytest tests, the sequencer's testbenches (`tests/logic/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the locked limits, the configuration and the list of open items (`signoff/pending`) |
@@ -195,7 +213,11 @@ you work on one block, run one bench at one corner, for example
 
 A bench of the analog core without the sequencer is put together from the
 pieces in `benches/lib`. `frontend_bench.spice` places the core
-(`rancap_core`) with its supplies and pin loads, and one of two drive files
+(`rancap_core`) with its supplies and pin loads (`frontend_core.spice`) and
+holds the TRIM pins at the static code that the deck sets with the
+parameters `trim_code` (0 to 127) and `trim_sign`. A deck that steps the
+code includes `frontend_core.spice` alone and drives the pins itself, as
+`trim.sp` does. One of two drive files
 sets its timing through bench drivers. In both, CLK runs from t = 0 with
 phase 1 while it is high, PDA falls at 0.2 us and AZ at 4.02 us, so the
 first converted samples end at 6 us.
@@ -217,7 +239,7 @@ settled level when AZ falls and halves that in every sample; read from
 7.97 us on (design notes, common-mode preset of the front end). The macro benches (wake, powerdown, active, chain) use
 `macro_bench.spice` instead, which drives CLK and PD into the whole macro
 with its sequencer, and each deck sets the CLK cable capacitance
-`clk_cable`.
+`clk_cable` and the trim code.
 
 Open items, with their measured figures and reasons, are listed in
 `signoff/pending`. CI prints that list on every run.
