@@ -138,10 +138,11 @@ Electrical characteristics
 --------------------------
 
 Every figure comes from a run of the project's sign-off benches, named in
-the last column with the corner of the worst result. "Schematic" means the
-blocks' schematics with estimated wire loads, "extracted" means that the
-front-end core ota_fc comes from its drawn layout with its wiring
-capacitance, and "model" means the Python model. The corners are typical
+the last column with the corner of the worst result. "Extracted cells"
+means that the front-end core ota_fc and the capacitor cell fe_caps come
+from their drawn layouts with their wiring capacitance and every other
+block from its schematic with estimated wire loads, "extracted core" the
+core ota_fc alone, and "model" the Python model. The corners are typical
 (tt, 3.3 V, 27 °C), slow and cold (ss_cold, 3.0 V, -40 °C), slow and hot
 (ss_hot, 3.0 V, 85 °C) and fast and hot (ff_hot, 3.6 V, 85 °C).
 
@@ -154,88 +155,89 @@ capacitance, and "model" means the Python model. The corners are typical
      - Run and corner
    * - Front-end gain at 10 pF, typical
      - 2.94 to 3.06 V/pF
-     - 2.988 V/pF
-     - schematic with extracted core, tt
+     - 2.973 V/pF
+     - extracted cells, tt
    * - Front-end gain at 10 pF, every corner
      - 2.55 to 3.45 V/pF
-     - 2.716 to 3.316 V/pF
-     - schematic with extracted core, ss_hot and ff_hot
+     - 2.705 to 3.296 V/pF
+     - extracted cells, ss_hot and ff_hot
    * - Gain change, 2 to 10 pF parasitic
      - at most 0.5 %
-     - 0.100 %
-     - schematic with extracted core, ff_hot
+     - 0.0995 %
+     - extracted cells, ff_hot
    * - INL over ±250 fF at FEOUT
      - at most 0.1 % FS
-     - 0.0028 % FS
-     - schematic with extracted core, ss_hot
+     - 0.0031 % FS
+     - extracted cells, ss_hot
    * - INL of the charge the filter holds
      - at most 0.1 % FS
-     - 0.0010 % FS
-     - schematic with extracted core, ff_hot
+     - 0.0014 % FS
+     - extracted cells, ss_hot
    * - Input noise, 0 to 200 Hz, 10 pF
      - at most 20 aF rms
-     - 12.24 aF at tt, 13.80 aF
-     - estimate from .noise folded by the model, ss_hot
+     - 12.45 aF at tt, 14.05 aF
+     - estimate from .noise of the extracted cells folded by the model,
+       ss_hot
    * - Residual offset at FEOUT, |mean| + 3 sigma of 16 samples
      - at most 4 fF
-     - 0.0015 fF
-     - schematic with extracted core, tt, mismatch
+     - 0.0016 fF
+     - extracted cells, tt, mismatch
    * - Offset of OUT in each chop state, |mean| + 3 sigma
      - at most 4 fF
-     - 0.61 fF
-     - schematic with extracted core, tt, mismatch
+     - 0.454 fF
+     - extracted cells, tt, mismatch
    * - Ripple of OUT between chop states
      - aim 25 aF
-     - at most 5.52 aF
-     - schematic with extracted core, tt, mismatch
+     - at most 6.87 aF
+     - extracted cells, tt, mismatch
    * - Offset with 2 and 10 pF on the two inputs
      - within ±4 fF
-     - -0.72 fF
-     - schematic with extracted core, tt
+     - 0.714 fF
+     - extracted cells, tt
    * - Settling of FEOUT over the last 100 ns, 2 and 10 pF
      - at most 150 µV
-     - 59.5 µV
-     - schematic with extracted core, ff_hot
+     - 77.1 µV
+     - extracted cells, ff_hot
    * - READY after PD falls
      - at most 40 µs
      - 24.7 µs
-     - schematic with extracted core, every corner
+     - extracted cells, every corner
    * - First sample after READY against its settled value
      - at most 0.1 % FS
-     - 0.0001 % FS
-     - schematic with extracted core, ss_cold
+     - 0.0003 % FS
+     - extracted cells, ss_hot
    * - Power-down current, both supplies, 3.6 V, 85 °C
      - at most 1 µA
-     - 0.59 µA
-     - schematic with extracted core, ff_hot
+     - 0.60 µA
+     - extracted cells, ff_hot
    * - Active current
      - at most 280 µA
      - 210.4 µA
-     - schematic with extracted core, tt
+     - extracted cells, tt
    * - Front-end OTA gain, 10 pF
      - at least 66 dB
      - 79.2 dB
      - extracted core, ff_hot
    * - Front-end OTA gain-bandwidth
      - at least 15 MHz
-     - 27.5 MHz
+     - 26.8 MHz
      - extracted core, ss_hot
    * - Differential and common-mode phase margin
      - at least 60° and 45°
-     - 66.2° and 67.0°
-     - schematic with extracted core, ss_cold and ss_hot
+     - 66.7° and 68.3°
+     - extracted cells, ss_cold and ss_hot
    * - Model against transistors at five ΔC values
      - at most 0.2 % FS
-     - 0.029 % FS
-     - model against schematic with extracted core, ff_hot
+     - 0.033 % FS
+     - model against extracted cells, ff_hot
    * - Whole chain against a 200 Hz first-order response
      - at most 3 % FS
      - 1.142 % FS
-     - schematic with extracted core, ff_hot, step three samples later,
+     - extracted cells, ff_hot, step three samples later,
        ``make chain-corners`` outside CI
 
-All rows except the whole chain are from the CI run of commit 4c441ca on
-2026-12-24, whose front end presets its common-mode loop while AZ is high.
+All rows except the whole chain are from the CI run of commit CIRUN on
+CIDATE, with the zero-point trim at code 0.
 The whole chain is from ``make chain-corners``: on the circuits of commit
 70b7abd, before the preset, it met the row at every corner with the CLK
 cable at 0.50 and 0.53 pF (tt 0.758, ss_cold 0.554, ss_hot 0.553 and
@@ -245,6 +247,11 @@ ss_cold 0.680, ss_hot 0.680 and ff_hot 1.142 % FS), each run taking 126 to
 base deck gave the same figures to the fourth digit (tt 0.7584, ss_cold
 0.5538, ss_hot 0.5532, ff_hot 1.039 % FS), each run taking 127 to 134 CPU
 minutes. The other two variants were not run again on the preset circuits.
+On the circuits of commit 6c0f2a0, with the trim at code 0 and the
+capacitor cell from its schematic, the base deck met the row again (tt
+0.7581, ss_cold 0.5543, ss_hot 0.5536, ff_hot 1.037 % FS), each run taking
+104 to 112 CPU minutes with four at a time. The chain with the drawn
+capacitor cell has not been run.
 
 Timing
 ------
@@ -319,9 +326,11 @@ that capacitance, and the common-mode charge cancels. The unselected groups
 rest at VMID. With TRIM[7] low the INP array steps up, which subtracts a
 positive ΔC.
 
-The unit is 1.3 µm square, 2.74 fF at typical. The MIM corners move only
-its area term, so the unit is 2.49 fF at the low corner (ff_hot) and 3.00 fF
-at the high one (ss_cold, ss_hot), and 127 units reach 316 to 381 fF. The
+The unit is 1.3 µm square, 2.74 fF at typical in the kit's model. The MIM
+corners move only its area term, so the unit is 2.49 fF at the low corner
+(ff_hot) and 3.00 fF at the high one (ss_cold, ss_hot), and 127 units reach
+316 to 381 fF. The drawn cell adds 0.336 fF of wiring to every unit, so
+the drawn unit is 2.82 to 3.34 fF and full code 359 to 424 fF. The
 trim equals a sensor ΔC only while VMID is VEX/2, so the VMID row below
 holds that ratio.
 
@@ -352,44 +361,51 @@ single state carries the front end's offset.
      - Run and corner
    * - Range, input-referred, each sign
      - at least 250 fF
-     - 316.5 to 381.0 fF
+     - 359.2 to 423.6 fF
      - trim bench through the front end, ff_hot and ss_hot
    * - Largest step between neighbouring codes
      - at most 4 fF
-     - 3.00 fF
-     - trim_caps bench, ss_cold
+     - 3.34 fF
+     - trim_caps bench, ss_cold and ss_hot
    * - Smallest step (every step of the same sign)
      - above 0
-     - 2.49 fF
+     - 2.82 fF
      - trim_caps bench, ff_hot
    * - Largest step error under mismatch, 16 samples
      - at most 0.5 step
-     - 0.134 step
+     - 0.112 step
      - trim_caps bench, tt, mismatch
    * - Residual after the trim search
      - at most 0.5 step
-     - 0.37 step
+     - 0.298 step
      - trim_search bench, ss_cold
    * - Front-end gain change between code 0 and full code
      - at most 0.1 %
-     - 0.0082 %
+     - 0.0090 %
      - trim bench, ss_hot
    * - Phase-2 input common-mode step at full code
      - at most 0.5 mV
-     - 0.27 mV
-     - trim bench, tt
+     - 0.276 mV
+     - trim bench, tt (0.273 mV at code 0)
+   * - Input noise at full code, 0 to 200 Hz, 10 pF
+     - at most 20 aF rms
+     - 14.05 aF
+     - estimate from .noise folded by the model, ss_hot
    * - VMID against VEX/2
      - within ±0.5 %
      - −0.107 %
      - vref bench, ff_hot
 
-These figures come from ``signoff sim`` of each bench at each corner on
-commit 7a0cb1b, with the schematic of the capacitor cell fe_caps. At full
-code of either sign, with the sensor shifted by 348 fF so that the net
-input spans ±250 fF, FEOUT stays within 0.837 to 1.885 V at ss_cold and
-1.020 to 2.296 V at ff_hot for a sensor base of 0.9 and 1.1 pF, and the
-output common mode is the same as at code 0 (``headroom_trim`` bench,
-outside CI).
+These figures come from the CI run of commit CIRUN, with the extracted
+capacitor cell fe_caps, whose wiring adds 0.336 fF to every unit and so
+raises the range by about 12 % over the schematic unit above. The trim
+search found code 59 at tt, 54 at ss_cold and ss_hot and 64 at ff_hot for
+the same 181 fF of rest imbalance. At full code of either sign, with the
+schematic capacitor cell (commit 7a0cb1b) and the sensor shifted by 348 fF
+so that the net input spans ±250 fF, FEOUT stays within 0.837 to 1.885 V
+at ss_cold and 1.020 to 2.296 V at ff_hot for a sensor base of 0.9 and
+1.1 pF, and the output common mode is the same as at code 0
+(``headroom_trim`` bench, outside CI).
 
 Model plots
 -----------
@@ -495,12 +511,12 @@ mismatch of the filter's two branch pairs turns the 3.0 mV by which the
 FEOUT common mode sits off VMID into a step of 4.6 µV at the filter input.
 The filter passes a step between chop states with (C1/C3) / (2 - C1/C3),
 0.0051, so OUT steps by 2.78 aF at one sigma, the line marked at 62.5 kHz.
-Three sigma gives 8.3 aF, against 0.13 to 8.97 aF in the 16 mismatch
-samples of the offset bench. The
+Three sigma gives 8.3 aF, against at most 6.87 aF in the 16 mismatch
+samples of the offset bench (CI run of commit CIRUN). The
 autozero leaves the offset of the filter OTA on OUT divided by the OTA gain
 (-73.7 dB, 0.07 aF per mV) and alike in both chop states, so it adds no
 line. The offset of OUT under mismatch is not in the model, and the offset
-bench gives 0.68 fF for it.
+bench gives 0.454 fF for it (same run).
 
 .. image:: model_mirror_spectrum.png
    :width: 60 %
@@ -534,12 +550,13 @@ side's feedback plate is 62.6 aF (at most 100 aF, ``signoff/fe_caps.toml``).
 Limitations
 -----------
 
-The whole chain takes 126 to 162 minutes of one thread per corner, so it is
-simulated outside CI.
+The whole chain takes 104 to 162 minutes of one thread per corner, so it is
+simulated outside CI, and it has not been run with the drawn capacitor
+cell.
 
 The noise figures are estimates from .noise in each phase, folded by the
 model, because ngspice has no periodic noise analysis. The noise misses the
 8 aF stretch aim at every corner.
 
 The model does not hold the offset of OUT under mismatch. The offset bench
-measures it (0.62 fF at tt, 16 samples).
+measures it (0.454 fF at tt, 16 samples, CI run of commit CIRUN).

@@ -911,6 +911,18 @@ for subcircuit". The decks now hold the preset lines off in both phases,
 and the noise figures are those of the run before (12.24 aF at tt). That
 run is not counted.
 
+With the trim and the drawn fe_caps, the clean-clone CI run of CIRUN took
+CICPU CPU minutes (user CIUSER s, system CISYS s) and CIWALL minutes on
+8 cores, with nothing else running. It ran on a faster machine: the clock
+bench, which the trim does not touch, took CLOCKS s against 143 s in the
+run of 4c441ca. The front-end benches took 0.62 to 0.72 times their time
+in that run, though on one machine the trim makes them about 29 % slower
+(entry on the zero-point trim), so the machine alone gives a ratio of
+about 0.5 to 0.55, and on the machine of the run of 4c441ca this CI would
+take roughly PROJLO to PROJHI CPU minutes. That is a projection from those
+ratios, not a run, and it lies above the 240 CPU minutes; only the run on
+this machine was measured.
+
 Common-mode preset of the front end
 -----------------------------------
 
@@ -1335,6 +1347,62 @@ schematic fe_caps:
      - −0.100
      - −0.107
 
+With the extracted fe_caps, the CI run of commit CIRUN gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Range through the front end, each sign, fF
+     - 391.2
+     - 423.3
+     - 423.6
+     - 359.2
+   * - Range from the trim_caps group weights, fF
+     - 390.95
+     - 423.06
+     - 423.22
+     - 358.83
+   * - Gain change code 0 to full code, worst sign, %
+     - 0.0034
+     - 0.0026
+     - 0.0090
+     - 0.0034
+   * - Phase-2 input common-mode step, full code, mV
+     - 0.276
+     - 0.210
+     - 0.103
+     - 0.151
+   * - Same at code 0, mV
+     - 0.273
+     - 0.208
+     - 0.088
+     - 0.145
+   * - Trim search code and residual, steps
+     - 59, 0.241
+     - 54, 0.298
+     - 54, 0.263
+     - 64, 0.0034
+   * - Input noise at full code, aF
+     - 12.45
+     - 11.35
+     - 14.05
+     - 13.14
+
+The drawn wiring adds 0.336 fF to each unit, so the range rose by 11 to
+13 % and the search's codes fell. The search's probe step read 9.16, 9.02,
+9.02 and 9.32 mV. The common-mode step at full code now lies 2 to 15 µV
+above the one at code 0, 15 µV at ss_hot; the arrays' bottom-plate wiring
+to vss (261 fF each) is drawn alike on both pins, and the difference was
+not traced further, because it is 3 % of the 0.5 mV row. The noise at full
+code equals the one at code 0 within 0.01 aF, because every unit loads
+its pin alike at any code, with its bottom plate on VMID or on a switched
+drive node.
+
 The range through the front end agrees with the sum of the group weights
 of the trim_caps bench within 0.1 %, and the step of the search's probe
 (8.15 to 8.26 mV) is the mean step times the gain. The common-mode step at
@@ -1524,3 +1592,41 @@ pin to vss and 261 fF from each array's bottom plates to vss, which the
 drive nodes carry, and it raises C_A and C_R by about 0.5 % over the
 schematic, so the front-end gain at tt falls from 2.987 to about
 2.973 V/pF (model bench, tt).
+
+Front-end settling with the trim
+--------------------------------
+
+The settling row rose from 59.5 µV at ff_hot before the trim (commit
+5adca21) to 68.1 µV with the trim and the schematic fe_caps and 77.1 µV
+with the extracted fe_caps, against 150 µV. A copy of the gain deck with
+10 pF alone and more nodes saved (``signoff sim`` at ff_hot on commit
+22369cb, once with each fe_caps, kept outside the repository) read the
+drift over the last 100 ns of each of its four samples:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node, drift over the last 100 ns
+     - extracted fe_caps
+     - schematic fe_caps
+   * - FEOUT, differential
+     - -67.9, -69.6, 69.5, 77.1 µV
+     - -60.9, -61.2, 61.8, 68.1 µV
+   * - OTA input nodes, differential
+     - -2.8, 2.9, 3.0, -3.2 µV
+     - -2.4, 2.5, 2.5, -2.6 µV
+   * - FEOUT common mode
+     - 467 to 572 µV
+     - 459 to 558 µV
+   * - VMID, EXC, C_R bottom, trim drive nodes
+     - at most 3 µV
+     - at most 3 µV
+
+The differential drift follows the sign of each sample's output, and the
+references and drive nodes stand still, so it is the tail of the
+differential loop's own settling and not a reference. The trim's 127 units
+on each pin, and then the 94 fF of wiring that the drawn cell adds to each
+pin, load the sensor side of the chopper, lower the loop's feedback factor
+and slow that tail. The common mode still moves by about half a
+millivolt, which the differential read does not see. No change was made,
+because the row holds with half its limit to spare.

@@ -250,7 +250,9 @@ not built yet.
        README (205 CPU minutes on this machine, within the budget once the
        common-mode preset let the front-end benches read 6 us earlier; 269
        in the run of f409c2d before it); the chain's rate from ``make
-       chain-corners``.
+       chain-corners``. With the trim and the drawn fe_caps, the CI run of
+       CIRUN took CICPU CPU minutes on a faster machine (design notes,
+       bench cost in CI).
    * - N1
      - A trim array on one pin is worth half its capacitance, so the range
        falls to ±126 fF.
@@ -258,16 +260,17 @@ not built yet.
      - One array on each pin. The selected groups on one pin follow the
        C_R bottom plate (VMID to VEX) and those on the other follow EXC
        (VMID to VSS), and the sign swaps them.
-     - ``trim`` bench: range through the front end 316.5 to 381.0 fF at
-       the four corners against the sensor's own step (design notes, zero-
-       point trim).
+     - ``trim`` bench: range through the front end 359.2 to 423.6 fF at
+       the four corners against the sensor's own step, with the extracted
+       fe_caps in the CI run of CIRUN (design notes, trim figures).
    * - N2
      - A one-sided trim adds 208 fC of common-mode charge per input at
        full code and pushes FEOUT below its verified range.
      - major
      - The balanced arrays of N1 carry no common-mode charge.
      - ``trim`` bench: the phase-2 input common-mode step at full code
-       equals the one at code 0 within 5 µV at every corner;
+       lies within 15 µV of the one at code 0 at every corner, at most
+       0.276 mV (CI run of CIRUN);
        ``headroom_trim`` at ss_cold and ff_hot keeps FEOUT within 0.837 to
        2.296 V at full code of either sign.
    * - N3
@@ -304,7 +307,8 @@ not built yet.
      - Each new bench is budgeted in CPU seconds before it lands, and the
        README's bench table carries the clock bench's CPU time as the
        machine's speed.
-     - Bench table of the CI run in the README.
+     - Bench table of the CI run of CIRUN in the README, with the clock
+       bench at CLOCKS s against 143 s in the CI run of 4c441ca.
    * - L5
      - The zero-point trim was not in signoff/pending.
      - major

@@ -40,59 +40,70 @@ SystemVerilog sequencer wakes the macro from power-down and raises READY.
 ## Results
 
 Every figure below is from the `signoff run signoff/rancap.toml` that
-`.ci/run` made on a clean clone of commit 4c441ca ("Give the noise decks the
-preset lines") on 2026-12-24, with the drawn ota_fc from its extracted
-netlist (capacitance only, fingers merged) in every bench and every other
-block from its schematic. "Worst" is the worst of the four corners of the
-locked limits (tt, ss_cold, ss_hot, ff_hot). The run ended SIGNOFF OPEN
-with 31 of 32 rows met (the open one, chain_function, is pending because it
-does not run in CI), and its three planted faults were caught. The whole
-chain is from `make chain-corners`, outside CI (see below).
+`.ci/run` made on a clean clone of commit CIRUN on CIDATE, with
+the drawn ota_fc and fe_caps from their extracted netlists (capacitance
+only, the fingers of ota_fc merged) in every bench and every other block
+from its schematic. "Worst" is the worst of the four corners of the locked
+limits (tt, ss_cold, ss_hot, ff_hot). The run ended SIGNOFF OPEN with 40 of
+41 rows met (the open one, chain_function, is pending because it does not
+run in CI), and its four planted faults were caught. The whole chain is
+from `make chain-corners`, outside CI (see below).
 
 | row | limit | result | where |
 |---|---|---|---|
-| front-end gain, tt | 2.94 to 3.06 V/pF | 2.988 V/pF | tt |
-| front-end gain, every corner | 2.55 to 3.45 V/pF | 2.716 to 3.316 V/pF | the MIM corners move C_A |
-| gain change, 2 to 10 pF | at most 0.5 % | 0.100 % | worst, ff_hot |
-| INL over ±250 fF | at most 0.1 % FS | 0.0028 % FS | worst, ss_hot |
-| INL of the charge the filter holds | at most 0.1 % FS | 0.0010 % FS | worst, ff_hot |
-| settling over the last 100 ns, 2 and 10 pF | at most 150 uV | 59.5 uV | worst, ff_hot |
-| input noise, 0 to 200 Hz | at most 20 aF | 12.24 aF at tt, 13.80 aF | worst, ss_hot; estimate from .noise folded by the model |
-| residual offset, 3 sigma of 16 samples | at most 4 fF | 0.0015 fF | tt, mismatch |
-| offset of OUT in each chop state, 3 sigma of 16 samples | at most 4 fF | 0.61 fF | tt, mismatch |
-| ripple of OUT between chop states (stretch) | at most 25 aF | 5.52 aF | tt, worst of 16 samples |
-| offset with 2 and 10 pF on the pins | within ±4 fF | -0.72 fF | worst, tt |
+| front-end gain, tt | 2.94 to 3.06 V/pF | 2.973 V/pF | tt |
+| front-end gain, every corner | 2.55 to 3.45 V/pF | 2.705 to 3.296 V/pF | the MIM corners move C_A |
+| gain change, 2 to 10 pF | at most 0.5 % | 0.0995 % | worst, ff_hot |
+| INL over ±250 fF | at most 0.1 % FS | 0.0031 % FS | worst, ss_hot |
+| INL of the charge the filter holds | at most 0.1 % FS | 0.0014 % FS | worst, ss_hot |
+| settling over the last 100 ns, 2 and 10 pF | at most 150 uV | 77.1 uV | worst, ff_hot |
+| input noise, 0 to 200 Hz | at most 20 aF | 12.45 aF at tt, 14.05 aF | worst, ss_hot; estimate from .noise folded by the model |
+| residual offset, 3 sigma of 16 samples | at most 4 fF | 0.0016 fF | tt, mismatch |
+| offset of OUT in each chop state, 3 sigma of 16 samples | at most 4 fF | 0.454 fF | tt, mismatch |
+| ripple of OUT between chop states (stretch) | at most 25 aF | 6.87 aF | tt, worst of 16 samples |
+| offset with 2 and 10 pF on the pins | within ±4 fF | 0.714 fF | worst, tt |
 | READY after PD falls | at most 40 µs | 24.7 µs | every corner |
-| first sample after READY | at most 0.1 % FS | 0.0001 % FS | worst, ss_cold |
-| power-down current, 3.6 V, 85 °C | at most 1 µA | 0.59 µA | worst, ff_hot |
+| first sample after READY | at most 0.1 % FS | 0.0003 % FS | worst, ss_hot |
+| power-down current, 3.6 V, 85 °C | at most 1 µA | 0.60 µA | worst, ff_hot |
 | active current | at most 280 µA | 210.4 µA | tt, one chop period after READY |
 | OTA gain, phase-2 network, 10 pF | at least 66 dB | 79.2 dB | worst, ff_hot |
-| OTA gain-bandwidth | at least 15 MHz | 27.5 MHz | worst, ss_hot |
-| differential phase margin | at least 60° | 66.2° | worst, ss_cold (VMID buffer) |
-| common-mode phase margin | at least 45° | 67.0° | worst, ss_hot |
-| model against transistors, five ΔC values | at most 0.2 % FS | 0.029 % FS | worst, ff_hot |
+| OTA gain-bandwidth | at least 15 MHz | 26.8 MHz | worst, ss_hot |
+| differential phase margin | at least 60° | 66.7° | worst, ss_cold (VMID buffer) |
+| common-mode phase margin | at least 45° | 68.3° | worst, ss_hot |
+| model against transistors, five ΔC values | at most 0.2 % FS | 0.033 % FS | worst, ff_hot |
 | clock gap, filter early lead, chop edge | at least 5, 5 and 15 ns | 9.30, 9.93 and 27.5 ns | worst, ss_cold, ss_cold and ff_hot |
 | sequencer testbench mismatches, unknown outputs after reset | 0 and 0 | 0 and 0 | RTL and gate netlist |
 | sequencer flow violations, setup and hold slack | 0, at least 0 and 0 ns | 0, 599.5 ns and 0.130 ns | slow and fast corners, 5 % derate |
-| whole chain against a 200 Hz response | at most 3 % FS | 1.142 % FS | worst, ff_hot, step three samples later; every corner in three variants on the circuits of 70b7abd, and the base deck at every corner on those of 0d95025 (1.039 % FS worst), `make chain-corners`, not in CI (see signoff/pending) |
+| trim range, input-referred, each sign | at least 250 fF | 359.2 to 423.6 fF | worst, ff_hot; `trim` bench through the front end |
+| trim step | at most 4 fF | 3.34 fF | worst, ss_cold; `trim_caps` bench |
+| smallest trim step (every step of one sign) | above 0 | 2.82 fF | worst, ff_hot; `trim_caps` bench |
+| trim step error under mismatch, 16 samples | at most 0.5 step | 0.112 step | tt, sample 8 |
+| residual after the trim search | at most 0.5 step | 0.298 step | worst, ss_cold; 181 fF of rest imbalance |
+| gain change, code 0 to full code | at most 0.1 % | 0.0090 % | worst, ss_hot |
+| phase-2 input common-mode step at full code | at most 0.5 mV | 0.276 mV | worst, tt (0.273 mV at code 0) |
+| input noise at full code | at most 20 aF | 14.05 aF | worst, ss_hot; estimate as the noise row |
+| VMID against VEX/2 | within ±0.5 % | -0.107 % | worst, ff_hot |
+| whole chain against a 200 Hz response | at most 3 % FS | 1.142 % FS | worst, ff_hot, step three samples later; every corner in three variants on the circuits of 70b7abd, and the base deck at every corner on those of 0d95025 (1.039 % FS worst) and of 6c0f2a0 with the trim at code 0 (1.037 % FS worst), `make chain-corners`, not in CI (see signoff/pending) |
 
 The stretch rows are printed and gate nothing: INL and the filter's held
 charge meet the 0.03 % stretch, and noise misses the 8 aF stretch at every
-corner.
+corner. The rows not in the table (input common-mode step, VMID settling,
+bias ratio) are met too; the run's report lists them.
 
-The whole macro simulates at 8.3 to 10.0 CPU seconds per simulated
-microsecond on this machine (wake bench, 49 us, in the CI run of f409c2d, eight
-runs at a time on 8 cores), against the 2 s aimed for. The figure is the
-product of accepted time points per microsecond, Newton iterations per point
-and time per iteration, and the clock generator sets the point rate (design
-notes, clock generator counted in serial transitions). Side by side on this
-machine at tt, the present generator took the wake bench from 11.93 to 8.62
-CPU-s per simulated us and the clock bench from 6.30 to 3.82, against the
-former one of a504f2f. This machine evaluates the same netlists more slowly
-than the one of the earlier CI runs: the former wake bench took 11.93 CPU-s
-per simulated us here and 7.3 in the CI run of 1ccec03, and the stability
-bench, which has no clock path, took 106 s here against 51 s there, so
-figures of the two machines do not compare.
+The whole macro simulates at 5.6 to 6.2 CPU seconds per simulated
+microsecond on the machine of the CI run above (wake bench, 49 us, 274 to
+304 s a run, eight runs at a time on 8 cores), against the 2 s aimed for.
+That machine ran the clock bench's four runs in 67 s, against 143 s on
+the machine of the CI run of 4c441ca, so figures of different machines
+compare only through the clock bench; the CI run of f409c2d, on a slower
+machine again, gave 8.3 to 10.0 CPU-s per simulated us. The figure is the
+product of accepted time points per microsecond, Newton iterations per
+point and time per iteration, and the clock generator sets the point rate
+(design notes, clock generator counted in serial transitions). Side by side
+on one machine at tt, the present generator took the wake bench from 11.93
+to 8.62 CPU-s per simulated us and the clock bench from 6.30 to 3.82,
+against the former one of a504f2f, and the trim took the front-end bench
+from 82.45 to 106.44 s (design notes, zero-point trim).
 
 ## Zero-point trim
 
@@ -108,7 +119,8 @@ trim's rows are in `signoff/rancap.toml`: the range through the front end
 (`trim` bench), the step, its sign and its error under mismatch from the
 group weights of the drawn fe_caps through the trim switches (`trim_caps`),
 the residual of the search, the gain change and the input common-mode step
-at full code, and VMID against VEX/2 (`vref`).
+at full code, the input noise at full code (`noise`), and VMID against
+VEX/2 (`vref`).
 
 ## Drawn cells
 
@@ -250,35 +262,29 @@ Run time of each bench over all its runs, from the run folders of the CI run
 above (`python3 scripts/bench_times.py`, the time from each run's command
 file to its last log line). Every run is one ngspice thread, and signoff ran
 eight at a time on 8 cores, so each figure is close to its CPU time. The
-whole `.ci/run` took 30.1 minutes of wall time and 205 CPU minutes (user
-12270 s and system 55 s of the whole job), with nothing else running on the
-machine, within the 240 CPU minutes of a 2-core CI machine. The CI run of
-f409c2d, before the common-mode preset let the front-end benches read 6 us
-earlier, took 269 CPU minutes and 37.9 minutes, and a run of 0427b23 310
-and 43.7, so the speed of this machine varies by up to about 15 % from run
-to run (design notes, bench cost in CI).
+whole `.ci/run` took CIWALL minutes of wall time and CICPU CPU minutes (user
+CIUSER s and system CISYS s of the whole job), with nothing else running on
+the machine. The clock bench gives the machine's speed (review L3): its four
+runs took CLOCKS s here against 143 s on the machine of the CI run of
+4c441ca, which took 205 CPU minutes for the whole CI with fewer benches.
+The front-end benches of the CI run of 4c441ca took 1.6 to 1.8 times as
+long there as the same benches here with the trim added, so the present CI
+would take roughly PROJLO to PROJHI CPU minutes on that machine, a projection
+from those ratios and not a measured run, against the 240 CPU minutes of a
+2-core CI machine.
 
 | bench | runs | time, s | longest run, s |
 |---|---|---|---|
-| offset | 16 (mismatch at tt) | 3535 | 246 |
-| wake | 4 | 1779 | 472 |
-| gain | 4 | 1272 | 351 |
-| inl | 4 | 1207 | 309 |
-| active | 1 | 819 | 819 |
-| offset_unequal | 4 | 742 | 191 |
-| frontend | 4 | 557 | 145 |
-| powerdown | 4 | 383 | 105 |
-| clock | 4 | 143 | 39 |
-| vref | 4 | 110 | 31 |
-| stability | 4 | 92 | 27 |
-| ota_cm, ota, bias | 4 each | 18, 6 and 6 | 5 |
-| all | 65 | 10669 | |
+BENCHROWS
 
-The noise, model, logic and flow benches are command benches with no run
-folder of this kind and are not in the table. From the times of their
-command logs in the same run, the model bench took 1230 s over its four
-corners (one front-end transient each, the same circuit and stimulus as the
-INL bench) and noise 23 s.
+The noise, model, trim_search, logic and flow benches are command benches
+with no run folder of this kind and are not in the table. From the times of
+their command logs in the same run, the model bench took MODELS s over its
+four corners (one front-end transient each, the same circuit and stimulus
+as the INL bench), trim_search TSEARCHS s (two transients and a check run a
+corner), flow FLOWS s, noise NOISES s and logic LOGICS s. The four planted
+faults of `signoff/rancap.toml` took FAULTS s, and `signoff/ota_fc.toml` and
+`signoff/fe_caps.toml` OTAFCS and FECAPSS s of wall time.
 
 The chain benches (`make chain`, `make chain-corners`) are not in CI. On the
 circuits of 70b7abd, all three variants finished and met chain_function at
@@ -297,8 +303,9 @@ alone take 525 to 630 CPU minutes:
 | ss_hot | 0.5532 | 0.5532 | 0.6798 | 150, 151 and 126 |
 | ff_hot | 1.039 | 1.039 | 1.142 | 158, 157 and 132 |
 
-The chain_late figures are about 0.1 % FS higher at every corner; the cause
-has not been traced (design notes, whole chain at every corner).
+The chain_late figures are about 0.1 % FS higher at every corner, as the
+model's filter recurrence predicts for a step one read later in its chop
+state (design notes, whole chain against the 200 Hz reference).
 
 After the common-mode preset of the front end, `VARIANTS=chain JOBS=4 make
 chain-corners` ran the base deck at the four corners on the circuits of
@@ -316,3 +323,17 @@ the base deck above to the last printed digit:
 The chain_cable and chain_late variants were not run again on these
 circuits.
 
+With the trim built and held at code 0, `VARIANTS=chain JOBS=4 make
+chain-corners` ran the base deck at the four corners on the circuits of
+6c0f2a0, with the capacitor cell from its schematic, four runs side by
+side, each taking 104 to 112 CPU minutes. Every run met the row, within
+0.002 % FS of the figures above, so code 0 leaves the chain as it was:
+
+| corner | base deck, % FS |
+|---|---|
+| tt | 0.7581 |
+| ss_cold | 0.5543 |
+| ss_hot | 0.5536 |
+| ff_hot | 1.037 |
+
+The chain with the drawn fe_caps has not been run.
