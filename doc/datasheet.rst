@@ -236,8 +236,8 @@ core ota_fc alone, and "model" the Python model. The corners are typical
      - extracted cells, ff_hot, step three samples later,
        ``make chain-corners`` outside CI
 
-All rows except the whole chain are from the CI run of commit CIRUN on
-CIDATE, with the zero-point trim at code 0.
+All rows except the whole chain are from the CI run of commit 859ac3e on
+2026-12-24, with the zero-point trim at code 0.
 The whole chain is from ``make chain-corners``: on the circuits of commit
 70b7abd, before the preset, it met the row at every corner with the CLK
 cable at 0.50 and 0.53 pF (tt 0.758, ss_cold 0.554, ss_hot 0.553 and
@@ -396,7 +396,7 @@ single state carries the front end's offset.
      - −0.107 %
      - vref bench, ff_hot
 
-These figures come from the CI run of commit CIRUN, with the extracted
+These figures come from the CI run of commit 859ac3e, with the extracted
 capacitor cell fe_caps, whose wiring adds 0.336 fF to every unit and so
 raises the range by about 12 % over the schematic unit above. The trim
 search found code 59 at tt, 54 at ss_cold and ss_hot and 64 at ff_hot for
@@ -512,7 +512,7 @@ FEOUT common mode sits off VMID into a step of 4.6 µV at the filter input.
 The filter passes a step between chop states with (C1/C3) / (2 - C1/C3),
 0.0051, so OUT steps by 2.78 aF at one sigma, the line marked at 62.5 kHz.
 Three sigma gives 8.3 aF, against at most 6.87 aF in the 16 mismatch
-samples of the offset bench (CI run of commit CIRUN). The
+samples of the offset bench (CI run of commit 859ac3e). The
 autozero leaves the offset of the filter OTA on OUT divided by the OTA gain
 (-73.7 dB, 0.07 aF per mV) and alike in both chop states, so it adds no
 line. The offset of OUT under mismatch is not in the model, and the offset
@@ -559,4 +559,4 @@ model, because ngspice has no periodic noise analysis. The noise misses the
 8 aF stretch aim at every corner.
 
 The model does not hold the offset of OUT under mismatch. The offset bench
-measures it (0.454 fF at tt, 16 samples, CI run of commit CIRUN).
+measures it (0.454 fF at tt, 16 samples, CI run of commit 859ac3e).

@@ -911,17 +911,19 @@ for subcircuit". The decks now hold the preset lines off in both phases,
 and the noise figures are those of the run before (12.24 aF at tt). That
 run is not counted.
 
-With the trim and the drawn fe_caps, the clean-clone CI run of CIRUN took
-CICPU CPU minutes (user CIUSER s, system CISYS s) and CIWALL minutes on
-8 cores, with nothing else running. It ran on a faster machine: the clock
-bench, which the trim does not touch, took CLOCKS s against 143 s in the
-run of 4c441ca. The front-end benches took 0.62 to 0.72 times their time
-in that run, though on one machine the trim makes them about 29 % slower
-(entry on the zero-point trim), so the machine alone gives a ratio of
-about 0.5 to 0.55, and on the machine of the run of 4c441ca this CI would
-take roughly PROJLO to PROJHI CPU minutes. That is a projection from those
-ratios, not a run, and it lies above the 240 CPU minutes; only the run on
-this machine was measured.
+With the trim and the drawn fe_caps, two clean-clone CI runs on two
+machines printed the same figures: 1e707e2 took 157 CPU minutes and 22.8
+minutes on 8 cores, and 859ac3e (the trim_noise row added) 96 CPU minutes
+(user 5755 s, system 22 s) and 13.8 minutes, each with nothing else
+running. The clock bench, which the trim does not touch, took 67 and 47 s
+in them against 143 s in the run of 4c441ca. The benches that the run of
+859ac3e shares with that of 4c441ca took 0.42 times as long in sum, and the
+clock bench 0.33 times, so the front-end benches, which now hold the trim,
+cost about 1.3 times as much work as before, as the side-by-side runs of the
+zero-point trim entry found. Scaled by those two ratios, the present CI
+would take roughly 230 to 290 CPU minutes on the machine of the run of
+4c441ca. That is a projection, not a run, and its upper part lies over the
+240 CPU minutes of a 2-core machine.
 
 Common-mode preset of the front end
 -----------------------------------
@@ -1347,7 +1349,7 @@ schematic fe_caps:
      - −0.100
      - −0.107
 
-With the extracted fe_caps, the CI run of commit CIRUN gave:
+With the extracted fe_caps, the CI run of commit 859ac3e gave:
 
 .. list-table::
    :header-rows: 1

@@ -251,8 +251,9 @@ not built yet.
        common-mode preset let the front-end benches read 6 us earlier; 269
        in the run of f409c2d before it); the chain's rate from ``make
        chain-corners``. With the trim and the drawn fe_caps, the CI run of
-       CIRUN took CICPU CPU minutes on a faster machine (design notes,
-       bench cost in CI).
+       859ac3e took 96 CPU minutes on a faster machine, and roughly 230 to
+       290 are projected for the machine of 4c441ca (design notes, bench
+       cost in CI).
    * - N1
      - A trim array on one pin is worth half its capacitance, so the range
        falls to ±126 fF.
@@ -262,7 +263,7 @@ not built yet.
        (VMID to VSS), and the sign swaps them.
      - ``trim`` bench: range through the front end 359.2 to 423.6 fF at
        the four corners against the sensor's own step, with the extracted
-       fe_caps in the CI run of CIRUN (design notes, trim figures).
+       fe_caps in the CI run of 859ac3e (design notes, trim figures).
    * - N2
      - A one-sided trim adds 208 fC of common-mode charge per input at
        full code and pushes FEOUT below its verified range.
@@ -270,7 +271,7 @@ not built yet.
      - The balanced arrays of N1 carry no common-mode charge.
      - ``trim`` bench: the phase-2 input common-mode step at full code
        lies within 15 µV of the one at code 0 at every corner, at most
-       0.276 mV (CI run of CIRUN);
+       0.276 mV (CI run of 859ac3e);
        ``headroom_trim`` at ss_cold and ff_hot keeps FEOUT within 0.837 to
        2.296 V at full code of either sign.
    * - N3
@@ -307,8 +308,8 @@ not built yet.
      - Each new bench is budgeted in CPU seconds before it lands, and the
        README's bench table carries the clock bench's CPU time as the
        machine's speed.
-     - Bench table of the CI run of CIRUN in the README, with the clock
-       bench at CLOCKS s against 143 s in the CI run of 4c441ca.
+     - Bench table of the CI run of 859ac3e in the README, with the clock
+       bench at 47 s against 143 s in the CI run of 4c441ca.
    * - L5
      - The zero-point trim was not in signoff/pending.
      - major

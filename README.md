@@ -40,7 +40,7 @@ SystemVerilog sequencer wakes the macro from power-down and raises READY.
 ## Results
 
 Every figure below is from the `signoff run signoff/rancap.toml` that
-`.ci/run` made on a clean clone of commit CIRUN on CIDATE, with
+`.ci/run` made on a clean clone of commit 859ac3e on 2026-12-24, with
 the drawn ota_fc and fe_caps from their extracted netlists (capacitance
 only, the fingers of ota_fc merged) in every bench and every other block
 from its schematic. "Worst" is the worst of the four corners of the locked
@@ -90,20 +90,20 @@ charge meet the 0.03 % stretch, and noise misses the 8 aF stretch at every
 corner. The rows not in the table (input common-mode step, VMID settling,
 bias ratio) are met too; the run's report lists them.
 
-The whole macro simulates at 5.6 to 6.2 CPU seconds per simulated
-microsecond on the machine of the CI run above (wake bench, 49 us, 274 to
-304 s a run, eight runs at a time on 8 cores), against the 2 s aimed for.
-That machine ran the clock bench's four runs in 67 s, against 143 s on
-the machine of the CI run of 4c441ca, so figures of different machines
-compare only through the clock bench; the CI run of f409c2d, on a slower
-machine again, gave 8.3 to 10.0 CPU-s per simulated us. The figure is the
-product of accepted time points per microsecond, Newton iterations per
-point and time per iteration, and the clock generator sets the point rate
-(design notes, clock generator counted in serial transitions). Side by side
-on one machine at tt, the present generator took the wake bench from 11.93
-to 8.62 CPU-s per simulated us and the clock bench from 6.30 to 3.82,
-against the former one of a504f2f, and the trim took the front-end bench
-from 82.45 to 106.44 s (design notes, zero-point trim).
+The whole macro simulates at 3.5 to 3.8 CPU seconds per simulated
+microsecond on the machine of the CI run above (wake bench, 49 us, 173 to
+186 s a run, eight runs at a time on 8 cores), against the 2 s aimed for.
+Machines differ: the clean-clone CI run of 1e707e2 gave 5.6 to 6.2 on
+another machine the same day, and the CI run of f409c2d 8.3 to 10.0 on a
+slower one again, so figures of different machines compare only through
+the clock bench (bench run times below). The figure is the product of
+accepted time points per microsecond, Newton iterations per point and time
+per iteration, and the clock generator sets the point rate (design notes,
+clock generator counted in serial transitions). Side by side on one machine
+at tt, the present generator took the wake bench from 11.93 to 8.62 CPU-s
+per simulated us and the clock bench from 6.30 to 3.82, against the former
+one of a504f2f, and the trim took the front-end bench from 82.45 to
+106.44 s (design notes, zero-point trim).
 
 ## Zero-point trim
 
@@ -262,29 +262,50 @@ Run time of each bench over all its runs, from the run folders of the CI run
 above (`python3 scripts/bench_times.py`, the time from each run's command
 file to its last log line). Every run is one ngspice thread, and signoff ran
 eight at a time on 8 cores, so each figure is close to its CPU time. The
-whole `.ci/run` took CIWALL minutes of wall time and CICPU CPU minutes (user
-CIUSER s and system CISYS s of the whole job), with nothing else running on
-the machine. The clock bench gives the machine's speed (review L3): its four
-runs took CLOCKS s here against 143 s on the machine of the CI run of
-4c441ca, which took 205 CPU minutes for the whole CI with fewer benches.
-The front-end benches of the CI run of 4c441ca took 1.6 to 1.8 times as
-long there as the same benches here with the trim added, so the present CI
-would take roughly PROJLO to PROJHI CPU minutes on that machine, a projection
-from those ratios and not a measured run, against the 240 CPU minutes of a
-2-core CI machine.
+whole `.ci/run` took 13.8 minutes of wall time and 96 CPU minutes (user
+5755 s and system 22 s of the whole job), with nothing else running on the
+machine, within the 240 CPU minutes of a 2-core CI machine and the 60
+minutes on 8 cores.
+
+The clock bench, which the trim does not touch, gives each machine's speed
+(review L3). Its four runs took 47 s on the machine of this run, 67 s on
+the machine of a clean-clone CI run of 1e707e2 on the same day (the same
+circuits and benches without the trim_noise row, which the noise bench
+already printed), and 143 s on the machine of the CI run of 4c441ca. The
+run of 1e707e2 printed the same figures for every row it held and took 157 CPU minutes and 22.8
+minutes. The run of 4c441ca, before the trim, took 205 CPU minutes. On that
+slowest machine the present CI would take roughly 230 to 290 CPU minutes:
+the lower figure scales this run by the ratio of the benches that both runs
+hold (0.42), which carries the trim's added cost, and the higher by the
+clock bench's ratio (0.33). That is a projection, not a run, and its upper
+part lies over the 240.
 
 | bench | runs | time, s | longest run, s |
 |---|---|---|---|
-BENCHROWS
+| offset | 16 (mismatch at tt) | 1603 | 111 |
+| wake | 4 | 722 | 186 |
+| gain | 4 | 490 | 125 |
+| inl | 4 | 480 | 127 |
+| active | 1 | 354 | 354 |
+| offset_unequal | 4 | 319 | 82 |
+| trim | 4 | 261 | 69 |
+| frontend | 4 | 224 | 58 |
+| powerdown | 4 | 173 | 50 |
+| stability | 4 | 59 | 21 |
+| clock | 4 | 47 | 13 |
+| vref | 4 | 39 | 10 |
+| ota, ota_cm, bias | 4 each | 7, 6 and 2 | 2 |
+| trim_caps | 20 (16 mismatch at tt) | 7 | under 1 |
+| all | 89 | 4793 | |
 
 The noise, model, trim_search, logic and flow benches are command benches
 with no run folder of this kind and are not in the table. From the times of
-their command logs in the same run, the model bench took MODELS s over its
+their command logs in the same run, the model bench took 499 s over its
 four corners (one front-end transient each, the same circuit and stimulus
-as the INL bench), trim_search TSEARCHS s (two transients and a check run a
-corner), flow FLOWS s, noise NOISES s and logic LOGICS s. The four planted
-faults of `signoff/rancap.toml` took FAULTS s, and `signoff/ota_fc.toml` and
-`signoff/fe_caps.toml` OTAFCS and FECAPSS s of wall time.
+as the INL bench), trim_search 266 s (two transients and a check run a
+corner), flow 58 s, noise 29 s and logic 2 s. The four planted faults of
+`signoff/rancap.toml` took 56 s of wall time, and `signoff/ota_fc.toml` and
+`signoff/fe_caps.toml` 6 and 5 s.
 
 The chain benches (`make chain`, `make chain-corners`) are not in CI. On the
 circuits of 70b7abd, all three variants finished and met chain_function at
