@@ -49,7 +49,7 @@ chain-corners: rtl layout
 	scripts/chain_corners.sh
 
 # Each block's shortest bench at the crossing corners, outside CI
-CROSSING_BENCHES := clock ota stability vref bias frontend offset gain
+CROSSING_BENCHES := clock ota ota_cm stability vref bias frontend offset gain trim trim_caps
 CROSSING_CORNERS := ss_cold_hv ff_hot_lv ff_hot_rc_high ss_cold_rc_low
 crossing: rtl layout
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \

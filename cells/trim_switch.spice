@@ -3,10 +3,12 @@
 + t0 t1 t2 t3 t4 t5 t6 t0b t1b t2b t3b t4b t5b t6b ts tsb avdd vss
 
 * sign, which array steps up and which steps down
-* Small gates: the code is static, and the largest load is all 127 units of an
-* array with their bottom-plate wiring (about 0.7 pF in the drawn cell at the
-* high MIM corner), so each path settles within 10 ns on top of the 10 ns of
-* the C_R bottom plate and the 9 ns of EXC, against a 960 ns phase 2.
+* Small gates: the code is static. At full code a sign switch (about 5 kohm)
+* carries all 127 units of an array with their bottom-plate wiring, about
+* 0.7 pF in the drawn cell at the high MIM corner, and the group-6 switch half
+* of that, so the Elmore constant behind the drive node is about 5 ns and
+* 0.01 % settling takes about 50 ns, after the C_R bottom plate (rbot, now
+* about 2.7 pF behind its tg_small) and EXC have moved, against a 960 ns phase 2.
 xsp1 dhi dp tsb ts avdd vss tg_small
 xsp2 dlo dp ts tsb avdd vss tg_small
 xsn1 dlo dn tsb ts avdd vss tg_small

@@ -401,10 +401,11 @@ capacitor cell fe_caps, whose wiring adds 0.336 fF to every unit and so
 raises the range by about 12 % over the schematic unit above. The trim
 search found code 59 at tt, 54 at ss_cold and ss_hot and 64 at ff_hot for
 the same 181 fF of rest imbalance. At full code of either sign, with the
-schematic capacitor cell (commit 7a0cb1b) and the sensor shifted by 348 fF
-so that the net input spans ±250 fF, FEOUT stays within 0.837 to 1.885 V
-at ss_cold and 1.020 to 2.296 V at ff_hot for a sensor base of 0.9 and
-1.1 pF, and the output common mode is the same as at code 0
+extracted capacitor cell (circuits of commit c6fab2e) and the sensor
+shifted by the corner's full-code trim (423 fF at ss_cold, 359 fF at
+ff_hot) so that the net input spans ±250 fF, FEOUT stays within 0.877 to
+1.836 V at ss_cold and 1.066 to 2.231 V at ff_hot for a sensor base of 0.9
+and 1.1 pF, and the output common mode is the same as at code 0
 (``headroom_trim`` bench, outside CI).
 
 Model plots

@@ -1255,6 +1255,71 @@ lands in its working point at every crossing.
      - 0.803
      - 0.8648
 
+With the trim and the drawn fe_caps, the trim, trim_caps and ota_cm benches
+were added to the crossing configuration and run at the four crossings
+(``signoff sim benches/crossing.toml``, circuits of c6fab2e with the
+extracted fe_caps, on one machine with up to eight runs at a time), and the front-end
+bench again at ss_cold_hv and ff_hot_lv:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_hv
+     - ff_hot_lv
+     - ff_hot_rc_high
+     - ss_cold_rc_low
+   * - Trim range through the front end, fF
+     - 423.25
+     - 359.21
+     - 423.5
+     - 358.98
+   * - Largest and smallest trim step, fF
+     - 3.343, 3.323
+     - 2.836, 2.817
+     - 3.344, 3.324
+     - 2.835, 2.816
+   * - Trim gain change, code 0 to full code, %
+     - 0.0027
+     - 0.0040
+     - 0.0057
+     - 0.0032
+   * - Phase-2 input common-mode step, trim bench, code 0 and full code, mV
+     - 0.516, 0.521
+     - 0.073, 0.073
+     - 0.256, 0.259
+     - 0.169, 0.172
+   * - Phase-2 input common-mode step after 0.15 pC, ota_cm bench, mV
+     - 0.052
+     - 0.516
+     - 0.117
+     - 0.230
+   * - Front-end gain, 10 pF, V/pF
+     - 2.708
+     - 3.295
+     -
+     -
+   * - Front-end drift between two samples, uV
+     - 1.6
+     - 7.1
+     -
+     -
+
+The trim works at every crossing: its range, step and gain change stay
+as at the locked corners. Two common-mode figures pass the 0.5 mV of the
+project's rows at the four locked corners and miss it at one crossing
+each: the trim bench's phase-2 input common-mode step at ss_cold_hv (0.516
+mV at code 0, 0.521 mV at full code) and the ota_cm bench's step at
+ff_hot_lv (0.516 mV). The trim adds at most 5 µV to the first, so both
+belong to the front end without the trim. The first grows with AVDD at
+both process corners (ss 0.208 mV at 3.0 V and 0.516 mV at 3.6 V, ff 0.073
+and 0.145 to 0.256 mV), which points at the charge that the switches' gate
+swing injects; that was not traced further. No circuit was changed for
+it: the front-end gain and drift at those crossings stay as at the locked
+corners, and the switches that inject are the ones that the next work
+draws. The
+misses are listed in signoff/pending.
+
 Zero-point trim
 ---------------
 
@@ -1415,6 +1480,21 @@ by 348 fF so that the net input spans ±250 fF, the ``headroom_trim`` bench
 2.296 V at ff_hot for a sensor base of 0.9 and 1.1 pF, with the output
 common mode at 1.228 to 1.500 V and 1.497 to 1.828 V, as at code 0 in the
 entry on the front-end headroom.
+
+The bench was run again with the extracted fe_caps (circuits of c6fab2e).
+With the sensor still moved by the fixed 348 fF, it read FEOUT down to
+0.775 V at ss_cold, below the 0.82 V of the pin table. The deck had taken
+the schematic's full code at typical as the shift, while the drawn full
+code is 423 fF at ss_cold, so the net input reached -325 fF on one side
+and the bench no longer tested the range it claimed. The deck now takes
+the shift as the parameter trim_shift (391 fF, the drawn full code at tt),
+set per corner from the trim bench's range with ``signoff sim
+benches/long.toml headroom_trim --corner ss_cold --at trim_shift=423f``
+(359f at ff_hot). So run, FEOUT stayed within 0.877 to 1.836 V at ss_cold
+and 1.066 to 2.231 V at ff_hot, with the output common mode at 1.222 to
+1.493 V and 1.489 to 1.817 V, inside the pin table's 0.82 to 2.33 V. Each
+corner's eight transients of 12 µs took about 8 minutes of one thread with
+up to eight runs on the machine.
 
 The trim's planted fault wires group 6 of the INN array to the INP drive
 node, a slip in the trim switches that cancels the largest group. It is

@@ -272,8 +272,9 @@ not built yet.
      - ``trim`` bench: the phase-2 input common-mode step at full code
        lies within 15 µV of the one at code 0 at every corner, at most
        0.276 mV (CI run of 859ac3e);
-       ``headroom_trim`` at ss_cold and ff_hot keeps FEOUT within 0.837 to
-       2.296 V at full code of either sign.
+       ``headroom_trim`` at ss_cold and ff_hot, with the extracted fe_caps
+       and the corner's full-code shift, keeps FEOUT within 0.877 to
+       2.231 V at full code of either sign (design notes, trim figures).
    * - N3
      - Six magnitude bits of 4 fF miss 250 fF at the low MIM corner.
      - major

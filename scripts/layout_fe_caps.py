@@ -1,8 +1,13 @@
 # fe_caps layout
 
 import os
+import sys
 
 import klayout.db as db
+
+# the shared output helpers; klayout runs the script from the project's root
+sys.path.insert(0, "scripts")
+from layout_output import save_picture, write_cell  # noqa: E402
 
 # write elsewhere with klayout -rd output=PATH
 OUTPUT = globals().get("output", "build/layout/fe_caps.gds")
@@ -394,19 +399,8 @@ for group in range(TRIM_BITS):
     if group:
         check_pair(f"INP group {group} against INP group 0", inp, [placements["p"] * trim_centres[0][0]])
 
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-layout.write(OUTPUT)
-extent = top.dbbox()
-print(f"wrote {OUTPUT}: {extent.width():.1f} x {extent.height():.1f} um")
+write_cell(layout, top, OUTPUT, "")
 
 # render a picture with klayout -rd image=PATH
 if "image" in globals():
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(OUTPUT, "sg13g2")
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(image, 800, 500)
-    print(f"wrote {image}")
+    save_picture(OUTPUT, image, 800, 500)

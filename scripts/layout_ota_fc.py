@@ -1,8 +1,13 @@
 # ota_fc layout
 
 import os
+import sys
 
 import klayout.db as db
+
+# the shared output helpers; klayout runs the script from the project's root
+sys.path.insert(0, "scripts")
+from layout_output import save_picture, write_cell  # noqa: E402
 
 # write elsewhere with klayout -rd output=PATH
 OUTPUT = globals().get("output", "build/layout/ota_fc.gds")
@@ -319,19 +324,8 @@ for net in TRUNK_ORDER:
 extent = top.dbbox()
 box("thickox", extent.left - 0.5, extent.bottom - 0.5, extent.right + 0.5, extent.top + 0.5)
 
-os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
-layout.write(OUTPUT)
-extent = top.dbbox()
-print(f"wrote {OUTPUT}: {extent.width():.1f} x {extent.height():.1f} um, {len(variants)} device variants")
+write_cell(layout, top, OUTPUT, f", {len(variants)} device variants")
 
 # render a picture with klayout -rd image=PATH
 if "image" in globals():
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(OUTPUT, "sg13g2")
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(image, 480, 800)
-    print(f"wrote {image}")
+    save_picture(OUTPUT, image, 480, 800)

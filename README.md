@@ -204,7 +204,9 @@ every bench at every corner of the locked limits. `.ci/run` also runs
 `signoff/ota_fc.toml` and `signoff/fe_caps.toml`, the DRC, LVS and
 extraction of each drawn cell with its own row and planted layout fault.
 The headroom runs of the design notes are `signoff sim benches/long.toml
-headroom --corner ss_cold`, and those at full trim code `headroom_trim`. While
+headroom --corner ss_cold`, and those at full trim code `headroom_trim`
+with the corner's full-code trim as `--at trim_shift=423f` (ss) or `359f`
+(ff). While
 you work on one block, run one bench at one corner, for example
 `signoff sim signoff/rancap.toml frontend --corner tt`.
 
@@ -215,7 +217,7 @@ you work on one block, run one bench at one corner, for example
 | `rtl/` | the sequencer in SystemVerilog |
 | `benches/` | ngspice testbenches, one per bench of the sign-off configuration, and their scripts |
 | `model/` | the Python model |
-| `scripts/` | synthesis of the sequencer, its conversion to a SPICE netlist, its OpenROAD flow, the layouts of ota_fc and fe_caps, the fe_caps netlist and the finger merge |
+| `scripts/` | synthesis of the sequencer, its conversion to a SPICE netlist, its OpenROAD flow, the layouts of ota_fc and fe_caps with their shared output helper, the fe_caps netlist and the finger merge |
 | `flow/` | the sequencer's flow settings and timing constraints |
 | `tests/` | pytest tests, the sequencer's testbenches (`tests/logic/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | the locked limits, the configuration and the list of open items (`signoff/pending`) |
