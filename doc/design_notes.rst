@@ -924,6 +924,9 @@ zero-point trim entry found. Scaled by those two ratios, the present CI
 would take roughly 230 to 290 CPU minutes on the machine of the run of
 4c441ca. That is a projection, not a run, and its upper part lies over the
 240 CPU minutes of a 2-core machine.
+A clean-clone CI run of 1b2f24b on the machine of the run of 859ac3e
+printed the same figures and took 113 CPU minutes and 16.5 minutes, 18 %
+more than that run with the same benches.
 
 Common-mode preset of the front end
 -----------------------------------

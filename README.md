@@ -282,6 +282,13 @@ hold (0.42), which carries the trim's added cost, and the higher by the
 clock bench's ratio (0.33). That is a projection, not a run, and its upper
 part lies over the 240.
 
+A clean-clone CI run of 1b2f24b (the review commit after this run: crossing
+and headroom configuration, comments and a shared layout output helper) on
+the same machine printed the same figures and took 113 CPU minutes (user
+6773 s, system 29 s) and 16.5 minutes, 18 % more than the run above with
+nothing else of this work running, so this machine too varies from run to
+run. That clone had no lock folder beside it, so its lock check read N/A.
+
 | bench | runs | time, s | longest run, s |
 |---|---|---|---|
 | offset | 16 (mismatch at tt) | 1603 | 111 |
